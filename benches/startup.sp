@@ -1,0 +1,90 @@
+DIALOOP start-up, supply and bias ramp then 100 clocks
+* The supply, the bench drivers, the input and the bias current all ramp from
+* zero over 2 us. Figures: the time after the ramp at which each OTA's output
+* CM is last more than 30 mV from mid-supply, and the CM figures over the
+* last 20 clocks.
+
+.param vin_fs=0.5
+.param tclk=390.625n
+.param tramp=2u
+.param full_scale={0.75*vdd}
+.param vinp={vdd/2+vin_fs*full_scale/2}
+.param vinn={vdd/2-vin_fs*full_scale/2}
+.param tsettle={80*tclk}
+.param tstop={100*tclk}
+.csparam tsettle={tsettle}
+.csparam tstop={tstop}
+
+.include cells/integ1.spice
+.include cells/integ2.spice
+.include cells/dialoop.spice
+
+* supplies ramp together
+Vdd vdd 0 pwl(0 0 {tramp} {vdd})
+Vbench vbench 0 pwl(0 0 {tramp} {vdd})
+
+* input, 100 ohm a side, ramping with the supply
+Vinp inp_src 0 pwl(0 0 {tramp} {vinp})
+Vinn inn_src 0 pwl(0 0 {tramp} {vinn})
+Rinp inp_src inp 100
+Rinn inn_src inn 100
+
+* bias current ramps with the supply
+Ibias ibias 0 pwl(0 0 {tramp} 2u)
+
+* clock: 1 ns edges through 1 k into a two-inverter driver
+Vclk clk_src 0 pulse(0 {vdd} {tclk/2} 1n 1n {tclk/2-1n} {tclk})
+Rclk clk_src clk_a 1k
+Xclkp1 clk_b clk_a vbench vbench sg13_lv_pmos w=1u l=0.13u
+Xclkn1 clk_b clk_a 0 0 sg13_lv_nmos w=0.5u l=0.13u
+Xclkp2 clk clk_b vbench vbench sg13_lv_pmos w=2u l=0.13u
+Xclkn2 clk clk_b 0 0 sg13_lv_nmos w=1u l=0.13u
+
+Xdut vdd 0 inp inn clk ibias bit dialoop
+
+* decimator input flip-flop, its D pin
+Xloadp bit_load bit vbench vbench sg13_lv_pmos w=1u l=0.13u
+Xloadn bit_load bit 0 0 sg13_lv_nmos w=0.5u l=0.13u
+
+* output CM error against the final mid-supply, measurement only
+Bcm1 cm1 0 v=(v(xdut.y1p)+v(xdut.y1n))/2
+Bcm2 cm2 0 v=(v(xdut.y2p)+v(xdut.y2n))/2
+Berr1 err1 0 v=abs(v(cm1)-{vdd/2})
+Berr2 err2 0 v=abs(v(cm2)-{vdd/2})
+
+.options method=gear reltol=1e-4
+.save v(cm1) v(cm2) v(err1) v(err2) v(xdut.xinteg1.well) v(xdut.xinteg2.well)
++ v(xdut.xinteg1.xota.tail) v(xdut.xinteg2.xota.tail)
++ @n.xdut.xinteg1.xota.xtail.nsg13_lv_nmos[vdss] @n.xdut.xinteg2.xota.xtail.nsg13_lv_nmos[vdss]
+.tran 1n {tstop} 0 2n
+
+* settling: the error starts at VDD/2, so a last crossing always exists
+.meas tran cm1_last when v(err1)=0.03 cross=last
+.meas tran cm2_last when v(err2)=0.03 cross=last
+.meas tran cm1_settle_us param='max(cm1_last-tramp,0)*1e6'
+.meas tran cm2_settle_us param='max(cm2_last-tramp,0)*1e6'
+
+* CM figures over the last 20 clocks
+.meas tran cm1_avg avg v(cm1) from={tsettle} to={tstop}
+.meas tran cm2_avg avg v(cm2) from={tsettle} to={tstop}
+.meas tran cm1_error_mv param='abs(cm1_avg-vdd/2)*1e3'
+.meas tran cm2_error_mv param='abs(cm2_avg-vdd/2)*1e3'
+.meas tran well1_avg avg v(xdut.xinteg1.well) from={tsettle} to={tstop}
+.meas tran well2_avg avg v(xdut.xinteg2.well) from={tsettle} to={tstop}
+.meas tran well1_drop_mv param='(vdd-well1_avg)*1e3'
+.meas tran well2_drop_mv param='(vdd-well2_avg)*1e3'
+
+.control
+set num_threads=1
+run
+let margin1 = v(xdut.xinteg1.xota.tail) - @n.xdut.xinteg1.xota.xtail.nsg13_lv_nmos[vdss]
+let margin2 = v(xdut.xinteg2.xota.tail) - @n.xdut.xinteg2.xota.xtail.nsg13_lv_nmos[vdss]
+meas tran margin1_min min margin1 from=$&tsettle to=$&tstop
+meas tran margin2_min min margin2 from=$&tsettle to=$&tstop
+let tail1_margin_mv = margin1_min*1e3
+let tail2_margin_mv = margin2_min*1e3
+print tail1_margin_mv tail2_margin_mv
+* stop here, or batch mode runs the .tran a second time
+quit
+.endc
+.end

@@ -1,0 +1,56 @@
+* DIALOOP comparator, StrongARM latch with NAND SR latch
+.subckt comparator clk inp inn q qb vdd vss
+
+* clock buffer
+XMc1p clkb clk  vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
+XMc1n clkb clk  vss vss sg13_lv_nmos w=0.25u l=0.13u ng=1
+XMc2p clki clkb vdd vdd sg13_lv_pmos w=1u   l=0.13u ng=1
+XMc2n clki clkb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+
+* tail and input pair
+* The pair's area is set by the offset, 4 um2 for about 3 mV of its own.
+XMt   tail clki vss  vss sg13_lv_nmos w=1u   l=0.13u ng=1
+XMip  xp   inp  tail vss sg13_lv_nmos w=4u   l=1u    ng=2
+XMin  xn   inn  tail vss sg13_lv_nmos w=4u   l=1u    ng=2
+
+* cross-coupled latch, a falls when inp is above inn
+* long devices, the first cut at 0.1 um2 here and 1 um2 in the pair gave 12 mV sigma
+XMln  a    b    xp   vss sg13_lv_nmos w=1u   l=0.5u  ng=1
+XMrn  b    a    xn   vss sg13_lv_nmos w=1u   l=0.5u  ng=1
+XMlp  a    b    vdd  vdd sg13_lv_pmos w=1u   l=0.5u  ng=1
+XMrp  b    a    vdd  vdd sg13_lv_pmos w=1u   l=0.5u  ng=1
+
+* reset to vdd while the clock is low
+XMra  a    clki vdd  vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
+XMrb  b    clki vdd  vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
+XMrxp xp   clki vdd  vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
+XMrxn xn   clki vdd  vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
+
+* latch outputs buffered before the SR latch
+* The SR latch loads a and b differently in its two states, which gave the
+* StrongARM a hysteresis of about 16 mV. Identical inverters sit in the same state
+* at every decision. Their weak pMOS keeps the threshold low, so the common dip of
+* a and b at the start of evaluation sets neither input.
+XMsap setp a    vdd  vdd sg13_lv_pmos w=0.3u l=0.3u  ng=1
+XMsan setp a    vss  vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMsbp setn b    vdd  vdd sg13_lv_pmos w=0.3u l=0.3u  ng=1
+XMsbn setn b    vss  vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+
+* NOR SR latch, q = nor(setn, qb) and qb = nor(setp, q)
+XMqp1 sq   qb   vdd  vdd sg13_lv_pmos w=1u   l=0.13u ng=1
+XMqp2 q    setn sq   vdd sg13_lv_pmos w=1u   l=0.13u ng=1
+XMqn1 q    setn vss  vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMqn2 q    qb   vss  vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMbp1 sqb  q    vdd  vdd sg13_lv_pmos w=1u   l=0.13u ng=1
+XMbp2 qb   setp sqb  vdd sg13_lv_pmos w=1u   l=0.13u ng=1
+XMbn1 qb   setp vss  vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMbn2 qb   q    vss  vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+
+* wire loads
+* q and qb carry their own 20 fF route to the DAC and the bit buffer.
+Xwck  clki vss cparasitic c=2f
+Xwa   a    vss cparasitic c=1f
+Xwb   b    vss cparasitic c=1f
+Xwq   q    vss cparasitic c=20f
+Xwqb  qb   vss cparasitic c=20f
+.ends comparator
