@@ -7,7 +7,7 @@ DIALOOP comparator, delay, kickback, current and offset
 .param span=40.5m
 .param step=1m
 .param nramp=81
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 abstol=1e-11 vntol=1e-7
 .csparam per={per} t0={t0} span={span} step={step} nramp={nramp}
 
 * supplies, the comparator and the DAC apart from the bench drivers
@@ -143,17 +143,17 @@ if found gt 0
   let hysteresis_mv = (flip_up - flip_down) * 1e3
   print offset_mv hysteresis_mv
 
-* q and qb must stay at the rails while a decision repeats
+* the DAC outputs must stay at the rails while a decision repeats
   let tg1 = tstart + 9 * tper
   let tg2 = tup - tper / 2
   let tg3 = tup + 20n
   let tg4 = tdown - tper / 2
-  meas tran qlow_max max v(q) from=$&tg1 to=$&tg2
-  meas tran qblow_min min v(qb) from=$&tg1 to=$&tg2
-  meas tran qhigh_min min v(q) from=$&tg3 to=$&tg4
-  meas tran qbhigh_max max v(qb) from=$&tg3 to=$&tg4
-  let glitch_low = (qlow_max + vsup - qblow_min + abs(qlow_max - vsup + qblow_min)) / 2
-  let glitch_high = (vsup - qhigh_min + qbhigh_max + abs(vsup - qhigh_min - qbhigh_max)) / 2
+  meas tran plow_max max v(dacp) from=$&tg1 to=$&tg2
+  meas tran nlow_min min v(dacn) from=$&tg1 to=$&tg2
+  meas tran phigh_min min v(dacp) from=$&tg3 to=$&tg4
+  meas tran nhigh_max max v(dacn) from=$&tg3 to=$&tg4
+  let glitch_low = (plow_max + vsup - nlow_min + abs(plow_max - vsup + nlow_min)) / 2
+  let glitch_high = (vsup - phigh_min + nhigh_max + abs(vsup - phigh_min - nhigh_max)) / 2
   let glitch_mv = (glitch_low + glitch_high + abs(glitch_low - glitch_high)) / 2 * 1e3
   print glitch_mv
 end

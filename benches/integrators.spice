@@ -1,5 +1,4 @@
 * Both integrators with loop-gain probes, wired and loaded as in the modulator
-* The deck sets inductor1 and inductor2, the DC paths across C1 and C2, before its include.
 
 .include cells/integ1.spice
 .include cells/integ2.spice
@@ -62,7 +61,8 @@ vq q vss {vdd}
 vqb qb vss 0
 xdac q qb dacp dacn vdd vss dac
 
-* integrators as in the modulator, only integ2's inputs crossed
+* integrators wired as in the modulator
+* Both invert, so integ1's outputs and integ2's inputs are crossed and y2 integrates +y1.
 xint1 inp inn dacp dacn y1n y1p iota1 icm1 vdd vss integ1_probed
 xint2 y1n y1p y2p y2n iota2 icm2 vdd vss integ2_probed
 
@@ -76,7 +76,8 @@ xwy2p y2p vss cparasitic c=15f
 xwy2n y2n vss cparasitic c=15f
 
 * DC paths across C1 and C2
-* The series source holds each virtual ground at its own level, so no DC flows here.
+* The deck sets inductor1 and inductor2 before its include. The series source holds each
+* virtual ground at its own level, so no DC flows here.
 lint1p xint1.vgp lint1p {inductor1}
 vint1p lint1p y1n dc {vg1-vdd/2}
 lint1n xint1.vgn lint1n {inductor1}

@@ -1,6 +1,6 @@
 OTA1 in its integrator: own gain, loop gain by Tian's method
 
-* resonance near 1 Hz across C1
+* bench inductors, resonance near 1 Hz across C1
 * C2 gets only 1 H so that y2 stays quiet below 100 kHz. Otherwise y2 returns through the
 * sum node and swamps the resistive load that the gain is read on. Above 1 MHz, where the
 * crossing is read, integ2 still integrates.

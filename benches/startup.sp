@@ -14,6 +14,7 @@ DIALOOP start-up, supply and bias ramp then 100 clocks
 .param tstop={100*tclk}
 .csparam tsettle={tsettle}
 .csparam tstop={tstop}
+.csparam tramp={tramp}
 
 .include cells/integ1.spice
 .include cells/integ2.spice
@@ -46,23 +47,26 @@ Xdut vdd 0 inp inn clk ibias bit dialoop
 Xloadp bit_load bit vbench vbench sg13_lv_pmos w=1u l=0.13u
 Xloadn bit_load bit 0 0 sg13_lv_nmos w=0.5u l=0.13u
 
-* output CM error against the final mid-supply, measurement only
+* output CM, measurement only
 Bcm1 cm1 0 v=(v(xdut.y1p)+v(xdut.y1n))/2
 Bcm2 cm2 0 v=(v(xdut.y2p)+v(xdut.y2n))/2
-Berr1 err1 0 v=abs(v(cm1)-{vdd/2})
-Berr2 err2 0 v=abs(v(cm2)-{vdd/2})
+
+* CM error against the final mid-supply for the settling time, through a
+* one-clock RC filter. The comparator's kickback leaves a CM ripple at fs on
+* y2 of up to 60 mV peak to peak at ff, which is no CM level. The filter
+* adds about one clock of lag, which only lengthens the figure.
+Rfilt1 cm1 cm1f 1k
+Cfilt1 cm1f 0 {tclk/1k}
+Rfilt2 cm2 cm2f 1k
+Cfilt2 cm2f 0 {tclk/1k}
+Berr1 err1 0 v=abs(v(cm1f)-{vdd/2})
+Berr2 err2 0 v=abs(v(cm2f)-{vdd/2})
 
 .options method=gear reltol=1e-4
 .save v(cm1) v(cm2) v(err1) v(err2) v(xdut.xinteg1.well) v(xdut.xinteg2.well)
 + v(xdut.xinteg1.xota.tail) v(xdut.xinteg2.xota.tail)
 + @n.xdut.xinteg1.xota.xtail.nsg13_lv_nmos[vdss] @n.xdut.xinteg2.xota.xtail.nsg13_lv_nmos[vdss]
 .tran 1n {tstop} 0 2n
-
-* settling: the error starts at VDD/2, so a last crossing always exists
-.meas tran cm1_last when v(err1)=0.03 cross=last
-.meas tran cm2_last when v(err2)=0.03 cross=last
-.meas tran cm1_settle_us param='max(cm1_last-tramp,0)*1e6'
-.meas tran cm2_settle_us param='max(cm2_last-tramp,0)*1e6'
 
 * CM figures over the last 20 clocks
 .meas tran cm1_avg avg v(cm1) from={tsettle} to={tstop}
@@ -84,6 +88,14 @@ meas tran margin2_min min margin2 from=$&tsettle to=$&tstop
 let tail1_margin_mv = margin1_min*1e3
 let tail2_margin_mv = margin2_min*1e3
 print tail1_margin_mv tail2_margin_mv
+
+* settling: the last instant with more than 30 mV of error, counted from the
+* end of the ramp; a loop that never settles gives the whole run
+let late1 = vecmax(time*(v(err1) gt 0.03)) - tramp
+let late2 = vecmax(time*(v(err2) gt 0.03)) - tramp
+let cm1_settle_us = 1e6*(late1 + abs(late1))/2
+let cm2_settle_us = 1e6*(late2 + abs(late2))/2
+print cm1_settle_us cm2_settle_us
 * stop here, or batch mode runs the .tran a second time
 quit
 .endc

@@ -49,6 +49,11 @@ Xloadp bit_load bit vbench vbench sg13_lv_pmos w=1u l=0.13u
 Xloadn bit_load bit 0 0 sg13_lv_nmos w=0.5u l=0.13u
 
 .options method=gear reltol=1e-4
+
+* Start both integrators at mid-supply, as after a reset. Without it the
+* operating point, which has no DC feedback around the integrators, leaves
+* them railed, and recovery eats most of the 32 settling clocks.
+.ic v(xdut.y1p)={vdd/2} v(xdut.y1n)={vdd/2} v(xdut.y2p)={vdd/2} v(xdut.y2n)={vdd/2}
 .save v(clk) v(bit) v(inp_src) v(inn_src) i(vdd) v(cm1) v(cm2)
 + v(xdut.y1p) v(xdut.y1n) v(xdut.y2p) v(xdut.y2n)
 + v(xdut.xinteg1.well) v(xdut.xinteg2.well)

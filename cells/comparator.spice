@@ -14,7 +14,9 @@ XMip  xp   inp  tail vss sg13_lv_nmos w=4u   l=1u    ng=2
 XMin  xn   inn  tail vss sg13_lv_nmos w=4u   l=1u    ng=2
 
 * cross-coupled latch, a falls when inp is above inn
-* long devices, the first cut at 0.1 um2 here and 1 um2 in the pair gave 12 mV sigma
+* Long devices for the offset, but no longer. At 2 um2 the regeneration at ss
+* came so late that the SR latch load reached back and the comparator
+* favoured the opposite of its last decision by about 1 mV.
 XMln  a    b    xp   vss sg13_lv_nmos w=1u   l=0.5u  ng=1
 XMrn  b    a    xn   vss sg13_lv_nmos w=1u   l=0.5u  ng=1
 XMlp  a    b    vdd  vdd sg13_lv_pmos w=1u   l=0.5u  ng=1

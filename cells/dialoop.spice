@@ -27,13 +27,12 @@ Xbufn1 bitb q vss vss sg13_lv_nmos w=0.3u l=0.13u
 Xbufp2 bit bitb vdd vdd sg13_lv_pmos w=1.2u l=0.13u
 Xbufn2 bit bitb vss vss sg13_lv_nmos w=0.6u l=0.13u
 
-* wire loads between blocks, estimated from the floorplan
+* wire loads between blocks, estimated; q, qb, dacp and dacn carry
+* their own inside the comparator and the DAC
 Xwy1p y1p vss cparasitic c=30f
 Xwy1n y1n vss cparasitic c=30f
 Xwy2p y2p vss cparasitic c=20f
 Xwy2n y2n vss cparasitic c=20f
-Xwq q vss cparasitic c=10f
-Xwqb qb vss cparasitic c=10f
 Xwbitb bitb vss cparasitic c=2f
 Xwbit bit vss cparasitic c=20f
 Xwclk clk vss cparasitic c=20f
