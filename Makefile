@@ -11,30 +11,30 @@ TEMP_ss := 0
 TEMP_ff := 70
 VDD     ?= $(VDD_$(CORNER))
 TEMP    ?= $(TEMP_$(CORNER))
-JOBS    ?= 8
 
-.PHONY: tran startup blocks core sndr datasheet test unit signoff pending
+.PHONY: tran startup tone blocks core sndr datasheet test unit pending signoff
 
 # whole modulator at both DC inputs, one corner
 tran:
 	@tclsh scripts/conditions.tcl $(LIMITS) "$(CORNER)" "$(VDD)" "$(TEMP)"
 	signoff sim $(CONFIG) tran -j 2 --corner $(CORNER) --at vdd=$(VDD) --at temp=$(TEMP) --at vin_fs=0.5,-0.5
 
-startup:
+# power-up, and a -6.02 dBFS tone
+startup tone:
 	@tclsh scripts/conditions.tcl $(LIMITS) "$(CORNER)" "$(VDD)" "$(TEMP)"
-	signoff sim $(CONFIG) startup -j 1 --corner $(CORNER) --at vdd=$(VDD) --at temp=$(TEMP) --samples 0
+	signoff sim $(CONFIG) $@ -j 1 --corner $(CORNER) --at vdd=$(VDD) --at temp=$(TEMP) --samples 0
 
 blocks core sndr datasheet:
 	@echo "make $@: not built yet" >&2; exit 1
 
-# tcltest cases, then the whole sign-off
-test: unit signoff pending
+# tcltest cases, the open items, then the whole sign-off
+test: unit pending signoff
 
 unit:
 	tclsh tests/all.tcl
 
-signoff:
-	signoff run $(CONFIG) -j $(JOBS)
-
 pending:
-	@echo "signoff/pending:"; cat signoff/pending
+	@echo "signoff/pending:"; grep -v '^#' signoff/pending
+
+signoff:
+	signoff run $(CONFIG)

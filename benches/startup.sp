@@ -16,40 +16,18 @@ DIALOOP start-up, supply and bias ramp then 100 clocks
 .csparam tstop={tstop}
 .csparam tramp={tramp}
 
-.include cells/integ1.spice
-.include cells/integ2.spice
-.include cells/dialoop.spice
+.include benches/modulator.spice
 
 * supplies ramp together
 Vdd vdd 0 pwl(0 0 {tramp} {vdd})
 Vbench vbench 0 pwl(0 0 {tramp} {vdd})
 
-* input, 100 ohm a side, ramping with the supply
+* input pins, ramping with the supply
 Vinp inp_src 0 pwl(0 0 {tramp} {vinp})
 Vinn inn_src 0 pwl(0 0 {tramp} {vinn})
-Rinp inp_src inp 100
-Rinn inn_src inn 100
 
 * bias current ramps with the supply
 Ibias ibias 0 pwl(0 0 {tramp} 2u)
-
-* clock: 1 ns edges through 1 k into a two-inverter driver
-Vclk clk_src 0 pulse(0 {vdd} {tclk/2} 1n 1n {tclk/2-1n} {tclk})
-Rclk clk_src clk_a 1k
-Xclkp1 clk_b clk_a vbench vbench sg13_lv_pmos w=1u l=0.13u
-Xclkn1 clk_b clk_a 0 0 sg13_lv_nmos w=0.5u l=0.13u
-Xclkp2 clk clk_b vbench vbench sg13_lv_pmos w=2u l=0.13u
-Xclkn2 clk clk_b 0 0 sg13_lv_nmos w=1u l=0.13u
-
-Xdut vdd 0 inp inn clk ibias bit dialoop
-
-* decimator input flip-flop, its D pin
-Xloadp bit_load bit vbench vbench sg13_lv_pmos w=1u l=0.13u
-Xloadn bit_load bit 0 0 sg13_lv_nmos w=0.5u l=0.13u
-
-* output CM, measurement only
-Bcm1 cm1 0 v=(v(xdut.y1p)+v(xdut.y1n))/2
-Bcm2 cm2 0 v=(v(xdut.y2p)+v(xdut.y2n))/2
 
 * CM error against the final mid-supply for the settling time, through a
 * one-clock RC filter. The comparator's kickback leaves a CM ripple at fs on
@@ -63,7 +41,7 @@ Berr1 err1 0 v=abs(v(cm1f)-{vdd/2})
 Berr2 err2 0 v=abs(v(cm2f)-{vdd/2})
 
 .options method=gear reltol=1e-4
-.save v(cm1) v(cm2) v(err1) v(err2) v(xdut.xinteg1.well) v(xdut.xinteg2.well)
+.save v(vdd) v(cm1) v(cm2) v(err1) v(err2) v(xdut.xinteg1.well) v(xdut.xinteg2.well)
 + v(xdut.xinteg1.xota.tail) v(xdut.xinteg2.xota.tail)
 + @n.xdut.xinteg1.xota.xtail.nsg13_lv_nmos[vdss] @n.xdut.xinteg2.xota.xtail.nsg13_lv_nmos[vdss]
 .tran 1n {tstop} 0 2n
@@ -96,6 +74,15 @@ let late2 = vecmax(time*(v(err2) gt 0.03)) - tramp
 let cm1_settle_us = 1e6*(late1 + abs(late1))/2
 let cm2_settle_us = 1e6*(late2 + abs(late2))/2
 print cm1_settle_us cm2_settle_us
+
+* deepest well drop after the ramp, start-up and overload included
+let drop1 = v(vdd) - v(xdut.xinteg1.well)
+let drop2 = v(vdd) - v(xdut.xinteg2.well)
+meas tran drop1_max max drop1 from=$&tramp to=$&tstop
+meas tran drop2_max max drop2 from=$&tramp to=$&tstop
+let well1_drop_peak_mv = drop1_max*1e3
+let well2_drop_peak_mv = drop2_max*1e3
+print well1_drop_peak_mv well2_drop_peak_mv
 * stop here, or batch mode runs the .tran a second time
 quit
 .endc

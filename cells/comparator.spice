@@ -1,4 +1,4 @@
-* DIALOOP comparator, StrongARM latch with NAND SR latch
+* DIALOOP comparator, StrongARM latch with NOR SR latch
 .subckt comparator clk inp inn q qb vdd vss
 
 * clock buffer

@@ -2,11 +2,17 @@ Design review
 =============
 
 The plan was reviewed before any design work by reviewers who had no part in
-it and worked from the specification and the plan alone. A second reading of
-the plan later added two more cases (13 and 14). Each row gives the failing
-case, its severity, the fix that is now in the design or the reason for none,
-and the bench figure, test or run that covers it. Where the covering part is
-not built yet, the row says so and the part stands in ``signoff/pending``.
+it and worked from the specification and the plan alone (findings 1 to 12).
+A second reading of the plan added two more cases (13 and 14). The first
+transistor cut then changed the plan in three places: the virtual grounds
+are pulled down to 0.46 VDD instead of lifted to 0.56 VDD, each OTA has a
+cross-coupled pair for gain, and C1 is 33 pF. Those changes were reviewed
+the same way, by reading and arithmetic (findings 15 to 18).
+
+Each row gives the failing case, its severity, the fix that is now in the
+design or the reason for none, and the bench figure, test or run that covers
+it. Where the covering part is not built yet, the row says so and the part
+stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -74,8 +80,11 @@ not built yet, the row says so and the part stands in ``signoff/pending``.
      - OTA2's input CM is OTA1's output CM, which may sit 30 mV low, leaving
        OTA2's tail no margin at ss, 1.08 V, 0 C.
      - medium
-     - Both integrators' virtual grounds and the error amplifiers' inputs are
-       lifted to about 0.56 VDD.
+     - The plan lifted the virtual grounds to 0.56 VDD. The kit's lv nMOS
+       needs only 0.18 V of VGS at ff, 70 C, so the lift would push the pair
+       out of saturation there. The virtual grounds are set by the input and
+       DAC resistors against pull-downs (0.46 VDD), and the pairs are sized
+       for 86 mV of tail margin at ss, 1.08 V, 0 C.
      - ``tran.tail1_margin_mv`` and ``tran.tail2_margin_mv`` at every corner
        and over the mismatch run. The run with OTA1's CM forced 30 mV low is
        not built yet (pending).
@@ -83,7 +92,8 @@ not built yet, the row says so and the part stands in ``signoff/pending``.
      - The pull-ups raise OTA1's noise gain to about 2, which eats most of the
        noise margin.
      - low
-     - OTA1 sized for about 6 uV at its own input.
+     - OTA1 sized for about 6 uV at its own input. With pull-downs in place
+       of the pull-ups the added noise gain is Rin/Rpd = 0.15.
      - ``noise.vin_uvrms`` at both temperature and supply ends.
    * - 9
      - Read as planned, the AC bench takes the integrator's loop gain (which
@@ -99,8 +109,9 @@ not built yet, the row says so and the part stands in ``signoff/pending``.
        which removes the lift, so AC figures are read at another operating
        point.
      - medium
-     - A DC source equal to the lift in series with each bench inductor, and
-       a check of the virtual grounds and the well.
+     - A DC source in series with each bench inductor, set from the operating
+       point to the offset between the virtual-ground level and mid-supply,
+       and a check of the virtual grounds and the well.
      - The operating-point checks of the AC and noise benches.
    * - 11
      - The static DAC current unbalances OTA1's pair in the noise bench.
@@ -120,9 +131,10 @@ not built yet, the row says so and the part stands in ``signoff/pending``.
        down to about 0.47 V with the pair's sources near 0.44 V, so the pair
        leaves saturation. DC benches and balanced AC benches never show it.
      - medium
-     - C1 raised to 33 pF a side, which keeps the y1 peak near 0.12 V.
-     - The smallest pair VDS printed by ``tran``. A transistor run with a
-       -6 dBFS tone at ff, 70 C is not built yet (pending).
+     - C1 raised to 33 pF a side, which keeps the y1 peak near 0.12 V, and the
+       virtual grounds lowered to 0.46 VDD (finding 7).
+     - The ``tone`` bench, a -6.02 dBFS tone on transistors at ff, 1.32 V,
+       70 C, which prints the smallest VDS of each pair.
    * - 14
      - A density error printed as 100 x the density difference reads half
        the error referred to the defined full scale, so a 3% error passes the
@@ -132,3 +144,44 @@ not built yet, the row says so and the part stands in ``signoff/pending``.
        agreement uses 200 x the density difference.
      - The density measurement's tcltest cases (a density of 0.76 against
        vin_fs = 0.5 must give exactly 2.0).
+   * - 15
+     - The cross-coupled pair that boosts OTA1's gain is a differential pair
+       with a 1 uA tail, driven by y1 itself. At the y1 swing of a -6 dBFS
+       tone (130 to 240 mV differential) it saturates, so OTA1 spends part of
+       each period at its unboosted 27 to 29 dB and adds an error current of
+       up to 0.5 uA a side that is not noise-shaped. The small-signal gain row
+       and the DC density rows cannot see it.
+     - high
+     - Not fixed yet. Degenerating the cross pair and raising its tail keeps
+       it linear to the real swing; the model must carry OTA1's large-signal
+       transfer.
+     - The SNDR of the model with OTA1's measured large-signal transfer, and
+       a long transistor run with a tone outside CI (both pending).
+   * - 16
+     - The sum pull-ups inject about 1 uA into each y2 node (0.6 uA into y1),
+       which tracks rhigh and VDD while OTA2's tail does not. With rhigh at
+       its ends and a low CM loop gain, OTA2's CM error can pass 30 mV at a
+       passives-against-transistors crossing.
+     - medium
+     - Not fixed yet. OTA2's load count may be re-centred on the real
+       injection, or its load reference made to track rhigh.
+     - ``tran.cm2_error_mv`` (20.9 mV at ff) and the crossing runs with the
+       resistors and transistors at opposite corners (pending).
+   * - 17
+     - The cross pair cancels about 90% of OTA1's output conductance at its
+       high-gain corner, so mismatch in its tail can make the net conductance
+       negative. In the loop that is harmless, but the AC bench would then
+       settle on an unstable balance and report a large, passing gain.
+     - low
+     - Not fixed yet. Hold the cross pair's gm to about 0.6 of the lowest
+       positive conductance, and have ota1_ac check that the OTA's own gain
+       is inverting at 100 Hz.
+     - ``ota1_ac`` over the mismatch run (pending).
+   * - 18
+     - The deepest well drop is (Ie - Ic) R = 0.30 V nominal, but with the
+       error amplifiers' tails 15% high and R at its high corner it reaches
+       about 0.36 to 0.40 V in start-up or overload, beyond the 0.35 V limit.
+     - low
+     - Not fixed yet. A larger current source beside R, or a clamp.
+     - The start-up bench prints the deepest well drop after the ramp
+       (``well1_drop_peak_mv``, ``well2_drop_peak_mv``).

@@ -69,9 +69,10 @@ proc cases::pwl {points times} {
 # edge n, as a comparator would. In the split style bit n is held only
 # around falling edge n (T/4 to 3T/4) and its complement around the next
 # rising edge, so a sampler on the wrong edge reads the inverse stream.
+# Constant input pins, as the tran bench writes them, follow in -pins.
 proc cases::tran {path bits args} {
     set options [dict merge {
-        -vdd 1.2 -period 390.625e-9 -style latched -skip {} -names {time v(clk) v(bit)}
+        -vdd 1.2 -period 390.625e-9 -style latched -skip {} -names {time v(clk) v(bit)} -pins {}
     } $args]
     set vdd [dict get $options -vdd]
     set period [dict get $options -period]
@@ -109,7 +110,7 @@ proc cases::tran {path bits args} {
     set times [lsort -real -unique $times]
     set rows {}
     foreach t $times c [cases::pwl $clock $times] b [cases::pwl $stream $times] {
-        lappend rows [list $t $c $b]
+        lappend rows [list $t $c $b {*}[dict get $options -pins]]
     }
     return [cases::write $path [dict get $options -names] $rows]
 }

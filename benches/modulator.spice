@@ -1,0 +1,27 @@
+* Modulator fixture of the transient benches
+* The deck supplies vdd, vbench, inp_src, inn_src and the ibias current.
+.include cells/integ1.spice
+.include cells/integ2.spice
+.include cells/dialoop.spice
+
+* input, 100 ohm a side
+Rinp inp_src inp 100
+Rinn inn_src inn 100
+
+* clock: 1 ns edges through 1 k into a two-inverter driver
+Vclk clk_src 0 pulse(0 {vdd} {tclk/2} 1n 1n {tclk/2-1n} {tclk})
+Rclk clk_src clk_a 1k
+Xclkp1 clk_b clk_a vbench vbench sg13_lv_pmos w=1u l=0.13u
+Xclkn1 clk_b clk_a 0 0 sg13_lv_nmos w=0.5u l=0.13u
+Xclkp2 clk clk_b vbench vbench sg13_lv_pmos w=2u l=0.13u
+Xclkn2 clk clk_b 0 0 sg13_lv_nmos w=1u l=0.13u
+
+Xdut vdd 0 inp inn clk ibias bit dialoop
+
+* decimator input flip-flop, its D pin
+Xloadp bit_load bit vbench vbench sg13_lv_pmos w=1u l=0.13u
+Xloadn bit_load bit 0 0 sg13_lv_nmos w=0.5u l=0.13u
+
+* output CM probes, measurement only
+Bcm1 cm1 0 v=(v(xdut.y1p)+v(xdut.y1n))/2
+Bcm2 cm2 0 v=(v(xdut.y2p)+v(xdut.y2n))/2

@@ -5,25 +5,60 @@ DIALOOP is a second-order continuous-time sigma-delta modulator for the biopoten
 The loop is a CIFF chain of two active-RC integrators (rppd resistors, cap_cmim capacitors). A passive resistive sum of the two integrator outputs drives a StrongARM comparator with an SR latch, and the latch drives a resistive NRZ DAC into the first integrator. Full scale, as a peak differential input, is VDD Rin/Rdac = 0.75 VDD. What sets the design apart is how each fully differential OTA holds its output common mode: its pMOS loads sit in an n-well of their own, and a small error amplifier pulls that well below VDD, which forward-biases the loads just enough to balance the tail.
 
 ```
-            integ1                      integ2
- inp ──Rin──┬──[OTA1]──┬── y1 ──R2──┬──[OTA2]──┬── y2
- inn ──Rin──┤  C1 ║    │            │  C2 ║    │
-            │ cmfb1 → n-well        │ cmfb2 → n-well
- dacp/n ─Rdac┘         │            │          │
-    ▲                  └─Rsum1─┐    └──────────┴─Rsum2─┐
-    │                          └──────── sum ──────────┘
-   dac ◄── q ◄── comparator ◄──────────────┘      (clk)
-                    │
-                    └── bit ──► sinc3 decimator by 32
+                 integ1                         integ2
+           ┌─────────────────────┐        ┌─────────────────────┐
+ inp/inn ──┤ Rin    OTA1 + C1    ├─ y1 ─┬─┤ R2     OTA2 + C2    ├─ y2 ─┐
+           │ Rdac   cmfb1 → well │      │ │        cmfb2 → well │      │
+           └──▲──────────────────┘      │ └─────────────────────┘      │
+              │                       Rsum1                          Rsum2
+              │                         └───────────┬──────────────────┘
+              │                                 sum node (Rpus to VDD)
+           dacp/dacn                                │
+              │            ┌───────────────┐        │
+              └──── dac ◄──┤ comparator    │◄───────┘
+                       q   │ StrongARM, SR │◄── clk
+                           └───────┬───────┘
+                                   └── bit ──► sinc3 decimator by 32
 ```
 
 ## Results
 
 All figures below are from the schematic (transistors with junction areas and estimated wire loads), simulated with ngspice through `signoff`. None is from the model or an extracted layout yet.
 
-RESULTS_TABLE
+Each figure is the worst over the corners and conditions that its row names, from `signoff run signoff/dialoop.toml` as `make test` runs it (benches `tran`, `startup`, `ota1_ac`, `ota2_ac`, `cm_loop`, `noise` and `tone`). The corners are tt (1.2 V, 27 C), ss (1.08 V, 0 C, resistors and capacitors wcs) and ff (1.32 V, 70 C, bcs), and the rows add the supply and temperature ends where the specification asks for them. Mismatch rows use 20 fixed-seed samples at tt.
 
-The single-thread CPU time of one 288-clock transient is RESULTS_CPU (the plan allows 4 minutes).
+| Figure | Limit | Worst | Where | Bench | Source |
+|---|---|---|---|---|---|
+| Ones-density error, +/- half scale | at most 2 %FS | 0.13 %FS | ss, -0.5 FS | tran | schematic |
+| Ones-density error, typical corner | at most 2 %FS | 0.12 %FS | tt, +0.5 FS | tran | schematic |
+| Analog power, 1.2 V | at most 95 uW | 81.7 uW | tt | tran | schematic |
+| OTA1 / OTA2 output CM from mid-supply | at most 30 mV | 7.4 / 21.0 mV | ss / ff | tran | schematic |
+| OTA1 / OTA2 n-well below VDD | at most 350 mV | 87 / 144 mV | ss | tran | schematic |
+| OTA1 / OTA2 tail VDS - VDSAT | at least 0 mV | 86 / 77 mV | ss | tran | schematic |
+| OTA1 / OTA2 output CM, mismatch | at most 30 mV | 17.5 / 18.3 mV | tt, 20 samples | startup | schematic |
+| OTA1 / OTA2 CM settling after the supply ramp | at most 10 us | 7.0 / 2.8 us | ss, 70 C / ss, 0 C | startup | schematic |
+| OTA1 / OTA2 CM loop phase margin | at least 45 deg | 137 / 125 deg | ff / ss, 0 C, 1.32 V | cm_loop | schematic |
+| OTA1 DC gain with its loads | at least 30 dB | 32.1 dB | ff, 70 C, 1.08 V | ota1_ac | schematic |
+| OTA1 GBW with its loads | at least 13 MHz | 35.1 MHz | ss, 70 C, 1.08 V | ota1_ac | schematic |
+| OTA1 phase margin | at least 55 deg | 86.8 deg | ff, 0 C, 1.32 V | ota1_ac | schematic |
+| OTA2 phase margin | at least 45 deg | 91.8 deg | ss, 0 C, 1.32 V | ota2_ac | schematic |
+| Input-referred noise, 20 Hz to 20 kHz | at most 25 uVrms | 22.3 uVrms | ss, 70 C, 1.08 V | noise | schematic, an estimate from .noise |
+| OTA1 / OTA2 pair VDS at a -6.02 dBFS tone | at least 100 mV (own row) | 122 / 113 mV | ff | tone | schematic |
+| SNDR, DR, SFDR, model agreement | | not built yet | | | model |
+
+The noise figure is an estimate from .noise of the integrator with the DAC static, because ngspice has no periodic noise analysis. The extracted layout of the first integrator is not drawn yet, so no figure is from an extracted netlist.
+
+The single-thread CPU time of one 288-clock transient at tt is 2 min 36 s (`time signoff sim signoff/dialoop.toml tran --corner tt --at vin_fs=0.5`, post script included), against the 4 minutes that the plan allows. The start-up run takes about 1 minute.
+
+The comparator and DAC benches have no rows of the specification. They were run by hand with `signoff sim signoff/dialoop.toml comparator --corner C` (and `dac`), on the schematic:
+
+| Corner | Clock to q at 1 mV | Kickback left at T/4 | Comparator and drivers | DAC driver on-resistance |
+|---|---|---|---|---|
+| tt | 1.50 ns | 0.04 mV | 0.52 uA | 492 ohm |
+| ss | 2.36 ns | 0.13 mV | 0.43 uA | 649 ohm |
+| ff | 1.22 ns | 0.13 mV | 0.67 uA | 427 ohm |
+
+The comparator's offset over 20 fixed-seed samples at tt has a sigma of 6.9 mV, against the plan's 8 mV. `resistor_noise` checks that one rhigh and one rppd unit make exactly their 4kTR thermal noise in .noise (ratio 1.000 at tt and ff).
 
 Rows not met yet, and parts not built yet, are listed in `signoff/pending`, which `make test` prints.
 
