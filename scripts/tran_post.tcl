@@ -38,7 +38,7 @@ proc main {} {
         }
     }
 
-    set result [density::measure $path $vdd]
+    set result [density::measure_wave $wave $path $vdd]
     set density [dict get $result density]
     puts [format "density = %.6f" $density]
     puts [format "density_ideal = %.6f" [expr {(1.0 + $vin) / 2.0}]]

@@ -102,28 +102,18 @@ proc density::worst {pairs} {
 # edge, half a period after the comparator decides on the rising edge,
 # which is where the decimator samples it.
 proc density::measure {path vdd args} {
-    set options [dict merge {
-        -clk v(clk) -bit v(bit) -clocks 256 -period 390.625e-9
-    } $args]
-    dict for {key value} $options {
-        if {$key ni {-clk -bit -clocks -period}} {
-            error "unknown option '$key', expected -clk, -bit, -clocks or -period"
-        }
-    }
+    set options [density::Options $vdd $args]
+    set wave [wave::read $path time [list [dict get $options -clk] [dict get $options -bit]]]
+    return [density::measure_wave $wave $path $vdd {*}$args]
+}
+
+# The same from a waveform already read; path only names it in messages
+proc density::measure_wave {wave path vdd args} {
+    set options [density::Options $vdd $args]
     set clk [dict get $options -clk]
     set bit [dict get $options -bit]
     set clocks [dict get $options -clocks]
     set period [dict get $options -period]
-    density::CheckNumber vdd $vdd
-    density::CheckNumber period $period
-    if {![string is integer -strict $clocks] || $clocks < 1} {
-        error "clock count '$clocks' is not a positive integer"
-    }
-    if {$vdd <= 0 || $period <= 0} {
-        error "vdd and period must be positive"
-    }
-
-    set wave [wave::read $path time [list $clk $bit]]
     set times [wave::scale $wave]
     set threshold [expr {$vdd / 2.0}]
 
@@ -149,4 +139,27 @@ proc density::measure {path vdd args} {
         lappend bits [expr {$level > $threshold ? 1 : 0}]
     }
     return [dict create density [density::window $bits] bits $bits edges $used]
+}
+
+# Options of a density measurement with their defaults, checked
+proc density::Options {vdd arguments} {
+    set options [dict merge {
+        -clk v(clk) -bit v(bit) -clocks 256 -period 390.625e-9
+    } $arguments]
+    dict for {key value} $options {
+        if {$key ni {-clk -bit -clocks -period}} {
+            error "unknown option '$key', expected -clk, -bit, -clocks or -period"
+        }
+    }
+    set clocks [dict get $options -clocks]
+    set period [dict get $options -period]
+    density::CheckNumber vdd $vdd
+    density::CheckNumber period $period
+    if {![string is integer -strict $clocks] || $clocks < 1} {
+        error "clock count '$clocks' is not a positive integer"
+    }
+    if {$vdd <= 0 || $period <= 0} {
+        error "vdd and period must be positive"
+    }
+    return $options
 }
