@@ -1,7 +1,7 @@
 * DIALOOP modulator, top level
 * Differential signals follow the loop equations: y1 = v(y1p) - v(y1n) rises
 * with u - v, y2 = v(y2p) - v(y2n) integrates y1, and q is high when the sum
-* y1/Rsum1 + y2/Rsum2 is positive. Both integrators invert, so their outputs
+* y1/Rsum1 + y2/Rsum2 is positive. Both integrators invert, so integ1's outputs
 * and integ2's inputs are crossed here. Decks include integ1 and integ2
 * beside this file.
 
