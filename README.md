@@ -50,7 +50,7 @@ The noise figure is an estimate from .noise of the integrator with the DAC stati
 
 The single-thread CPU time of one 288-clock transient at tt is 2 min 36 s (`time signoff sim signoff/dialoop.toml tran --corner tt --at vin_fs=0.5`, post script included), against the 4 minutes that the plan allows. The start-up run takes about 1 minute.
 
-The comparator and DAC benches have no rows of the specification. They were run by hand with `signoff sim signoff/dialoop.toml comparator --corner C` (and `dac`), on the schematic:
+The comparator and DAC benches have no rows of the specification. They were run by hand with `signoff sim signoff/dialoop.toml comparator dac --corner tt,ss,ff`, on the schematic:
 
 | Corner | Clock to q at 1 mV | Kickback left at T/4 | Comparator and drivers | DAC driver on-resistance |
 |---|---|---|---|---|
@@ -58,7 +58,7 @@ The comparator and DAC benches have no rows of the specification. They were run 
 | ss | 2.36 ns | 0.13 mV | 0.43 uA | 649 ohm |
 | ff | 1.22 ns | 0.13 mV | 0.67 uA | 427 ohm |
 
-The comparator's offset over 20 fixed-seed samples at tt has a sigma of 6.9 mV, against the plan's 8 mV. `resistor_noise` checks that one rhigh and one rppd unit make exactly their 4kTR thermal noise in .noise (ratio 1.000 at tt and ff).
+The comparator's offset over 20 fixed-seed samples at tt (`signoff sim signoff/dialoop.toml comparator --corner tt --samples 20`) has a sigma of 6.9 mV, against the plan's 8 mV. `resistor_noise` checks that one rhigh and one rppd unit make exactly their 4kTR thermal noise in .noise (ratio 1.000 at tt and ff).
 
 Rows not met yet, and parts not built yet, are listed in `signoff/pending`, which `make test` prints.
 
