@@ -36,5 +36,8 @@ unit:
 pending:
 	@echo "signoff/pending:"; grep -v '^#' signoff/pending
 
+# every configuration in signoff/, each whole
 signoff:
-	signoff run $(CONFIG)
+	@status=0; for config in $(filter-out %.limits.toml signoff/dev_%,$(wildcard signoff/*.toml)); do \
+	    signoff run $$config || status=1; \
+	done; exit $$status
