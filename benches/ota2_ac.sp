@@ -39,6 +39,15 @@ alter vdiff ac = 1
 ac dec 20 10 1G
 let a = (v(xint2.drivep) - v(xint2.driven))/(v(xint2.vgn) - v(xint2.vgp))
 wrdata otagain.txt a
+
+* The cross pair cancels most of the output conductance. Were the net conductance
+* negative, the bench would still settle and read a large gain, only of the wrong sign.
+let again = real(a)
+meas ac gain_real_100hz find again at=100
+if gain_real_100hz le 0
+  echo "gain_real_100hz <= 0"
+  quit 1
+end
 alter vdiff ac = 0
 
 * loop gain, voltage injection then current injection, both paths in opposite sense
@@ -58,6 +67,37 @@ let v2 = v(xint2.drivep)
 let i2 = i(v.xint2.vprobep)
 let t = -1/(1 - 1/(2*({$vplot}.i1*v2 - {$vplot}.v1*i2) + {$vplot}.v1 + i2))
 wrdata loopgain.txt t
+
+* own gain again with y2 held at +60 mV, then at -60 mV
+* The series sources move each output against its virtual ground, so the OTA holds
+* the offset itself and the inductors still carry no DC.
+alter @i.xint2.iprobep[acmag] = 0
+alter @i.xint2.iproben[acmag] = 0
+alter vdiff ac = 1
+let lift = @vint2p[dc]
+set lift = $&lift
+
+let shifted = $lift - 0.03
+alter vint2p dc = $&shifted
+let shifted = $lift + 0.03
+alter vint2n dc = $&shifted
+op
+let output_up_mv = 1000*(v(y2p) - v(y2n))
+print output_up_mv
+ac dec 20 10 1G
+let adb = db((v(xint2.drivep) - v(xint2.driven))/(v(xint2.vgn) - v(xint2.vgp)))
+meas ac gain_up_db avg adb from=100 to=1000
+
+let shifted = $lift + 0.03
+alter vint2p dc = $&shifted
+let shifted = $lift - 0.03
+alter vint2n dc = $&shifted
+op
+let output_down_mv = 1000*(v(y2p) - v(y2n))
+print output_down_mv
+ac dec 20 10 1G
+let adb = db((v(xint2.drivep) - v(xint2.driven))/(v(xint2.vgn) - v(xint2.vgp)))
+meas ac gain_down_db avg adb from=100 to=1000
 quit
 .endc
 .end
