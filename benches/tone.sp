@@ -1,16 +1,21 @@
 DIALOOP modulator with a -6.02 dBFS tone, drain room of the input pairs
-* A 10 kHz tone (fs/256) at half of full scale, 288 clocks. Figures over the
-* last 256 clocks: the smallest VDS of each input pair, the tail margins and
-* the peak differential swing of y1 and y2.
+* A 10 kHz tone (fs/256) at half of full scale. The window is the last 256
+* of 320 clocks. Figures over it: the smallest VDS of each input pair, the
+* tail margins and the peak differential swing of y1 and y2.
 
 .param tclk=390.625n
 .param full_scale={0.75*vdd}
 .param amplitude={0.5*full_scale/2}
 .param ftone={1/(256*tclk)}
-.param tstart={32*tclk}
-.param tstop={288*tclk}
+.param tstart={64*tclk}
+.param tstop={320*tclk}
+.param cmp_offset=0
+.param vg1={vdd*0.5*(1/135+1/180)/(1/135+1/180+1/900)}
+.param vg2={vdd*0.5*(1/500)/(1/500+1/5900)}
 .csparam tstart={tstart}
 .csparam tstop={tstop}
+.csparam tearly={tstart+4*tclk}
+.csparam cmp_offset={cmp_offset}
 
 .include benches/modulator.spice
 
@@ -27,8 +32,12 @@ Ibias ibias 0 2u
 
 .options method=gear reltol=1e-4
 
-* integrators start at mid-supply, as after a reset
+* Reset state: integrators at mid-supply and the virtual grounds at the level
+* their resistors set. Left free, the virtual grounds start up to 0.5 V apart
+* and the recovery, not the tone, sets the smallest drain room.
 .ic v(xdut.y1p)={vdd/2} v(xdut.y1n)={vdd/2} v(xdut.y2p)={vdd/2} v(xdut.y2n)={vdd/2}
++ v(xdut.xinteg1.vgp)={vg1} v(xdut.xinteg1.vgn)={vg1}
++ v(xdut.xinteg2.vgp)={vg2} v(xdut.xinteg2.vgn)={vg2}
 .save v(xdut.y1p) v(xdut.y1n) v(xdut.y2p) v(xdut.y2n)
 + v(xdut.xinteg1.xota.tail) v(xdut.xinteg2.xota.tail)
 + @n.xdut.xinteg1.xota.xtail.nsg13_lv_nmos[vdss] @n.xdut.xinteg2.xota.xtail.nsg13_lv_nmos[vdss]
@@ -36,6 +45,9 @@ Ibias ibias 0 2u
 
 .control
 set num_threads=1
+
+* comparator offset, as a threshold shift of its positive input device
+alter @n.xdut.xcomp.xmip.nsg13_lv_nmos[delvto] = $&cmp_offset
 run
 
 * pair drain room, tail margin and state swing over the window
@@ -47,6 +59,8 @@ let y1 = abs(v(xdut.y1p) - v(xdut.y1n))
 let y2 = abs(v(xdut.y2p) - v(xdut.y2n))
 meas tran pair1_min min pair1 from=$&tstart to=$&tstop
 meas tran pair2_min min pair2 from=$&tstart to=$&tstop
+meas tran pair1_at min_at pair1 from=$&tstart to=$&tstop
+meas tran pair2_at min_at pair2 from=$&tstart to=$&tstop
 meas tran margin1_min min margin1 from=$&tstart to=$&tstop
 meas tran margin2_min min margin2 from=$&tstart to=$&tstop
 meas tran y1_max max y1 from=$&tstart to=$&tstop
@@ -57,6 +71,13 @@ let tail1_margin_mv = margin1_min*1e3
 let tail2_margin_mv = margin2_min*1e3
 let y1_peak_mv = y1_max*1e3
 let y2_peak_mv = y2_max*1e3
+
+* A minimum in the first clocks of the window is start-up recovery, not the
+* tone, so the run fails rather than report it.
+if (pair1_at lt tearly) or (pair2_at lt tearly)
+  echo "tone: a pair VDS minimum falls in the first 4 clocks of the window"
+  quit 1
+end
 print pair1_vds_min_mv pair2_vds_min_mv tail1_margin_mv tail2_margin_mv y1_peak_mv y2_peak_mv
 * stop here, or batch mode runs the .tran a second time
 quit

@@ -1,7 +1,8 @@
 DIALOOP modulator, 288 clocks at a DC input
 * Input per pin: inp = VDD/2 + vin_fs FS/2, inn = VDD/2 - vin_fs FS/2, FS = 0.75 VDD.
-* Figures over the last 256 clocks: density (by scripts/tran_post.tcl), power,
-* CM error, well drop and tail margin of both OTAs, smallest pair VDS.
+* Figures over the last 256 clocks: the density and the clock-to-DAC delay (by
+* scripts/tran_post.tcl), power, CM error, well drop and tail margin of both
+* OTAs, smallest pair VDS.
 
 .param vin_fs=0.5
 .param tclk=390.625n
@@ -32,7 +33,7 @@ Ibias ibias 0 2u
 * operating point, which has no DC feedback around the integrators, leaves
 * them railed, and recovery eats most of the 32 settling clocks.
 .ic v(xdut.y1p)={vdd/2} v(xdut.y1n)={vdd/2} v(xdut.y2p)={vdd/2} v(xdut.y2n)={vdd/2}
-.save v(clk) v(bit) v(inp_src) v(inn_src) i(vdd) v(cm1) v(cm2)
+.save v(clk) v(bit) v(inp_src) v(inn_src) i(vdd) v(cm1) v(cm2) v(xdut.dacp) v(xdut.dacn)
 + v(xdut.y1p) v(xdut.y1n) v(xdut.y2p) v(xdut.y2n)
 + v(xdut.xinteg1.well) v(xdut.xinteg2.well)
 + v(xdut.xinteg1.xota.tail) v(xdut.xinteg2.xota.tail)
@@ -60,7 +61,7 @@ set num_threads=1
 run
 set wr_singlescale
 set wr_vecnames
-wrdata tran.txt v(clk) v(bit) v(inp_src) v(inn_src)
+wrdata tran.txt v(clk) v(bit) v(inp_src) v(inn_src) v(xdut.dacp) v(xdut.dacn)
 
 * tail VDS - VDSAT and the smallest pair VDS over the window
 let margin1 = v(xdut.xinteg1.xota.tail) - @n.xdut.xinteg1.xota.xtail.nsg13_lv_nmos[vdss]

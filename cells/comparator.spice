@@ -28,15 +28,30 @@ XMrb  b    clki vdd  vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
 XMrxp xp   clki vdd  vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
 XMrxn xn   clki vdd  vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
 
-* latch outputs buffered before the SR latch
-* The SR latch loads a and b differently in its two states, which gave the
-* StrongARM a hysteresis of about 16 mV. Identical inverters sit in the same state
-* at every decision. Their weak pMOS keeps the threshold low, so the common dip of
-* a and b at the start of evaluation sets neither input.
-XMsap setp a    vdd  vdd sg13_lv_pmos w=0.3u l=0.3u  ng=1
-XMsan setp a    vss  vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-XMsbp setn b    vdd  vdd sg13_lv_pmos w=0.3u l=0.3u  ng=1
-XMsbn setn b    vss  vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+* hold, the clock delayed by about 5 ns at tt
+* The SR latch may only change once the StrongARM has resolved, so the DAC
+* edges follow this fixed delay and not the input overdrive. Long, narrow
+* inverters track the latch's own speed over the corners.
+XMh1p hold1 clkb  vdd vdd sg13_lv_pmos w=0.3u l=2u ng=1
+XMh1n hold1 clkb  vss vss sg13_lv_nmos w=0.3u l=4u ng=1
+XMh2p hold2 hold1 vdd vdd sg13_lv_pmos w=0.3u l=2u ng=1
+XMh2n hold2 hold1 vss vss sg13_lv_nmos w=0.3u l=4u ng=1
+XMh3p hold3 hold2 vdd vdd sg13_lv_pmos w=0.3u l=2u ng=1
+XMh3n hold3 hold2 vss vss sg13_lv_nmos w=0.3u l=4u ng=1
+XMh4p hold  hold3 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
+XMh4n hold  hold3 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+
+* latch outputs gated by hold before the SR latch
+* setp = nor(a, hold). The two gates are identical and sit in the same state at
+* every decision, so a and b see equal loads and the latch keeps no memory.
+XMsap1 sap  hold vdd  vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
+XMsap2 setp a    sap  vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
+XMsan1 setp a    vss  vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMsan2 setp hold vss  vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMsbp1 sbp  hold vdd  vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
+XMsbp2 setn b    sbp  vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
+XMsbn1 setn b    vss  vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMsbn2 setn hold vss  vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 
 * NOR SR latch, q = nor(setn, qb) and qb = nor(setp, q)
 XMqp1 sq   qb   vdd  vdd sg13_lv_pmos w=1u   l=0.13u ng=1

@@ -11,13 +11,13 @@ set pattern {}
 for {set n 0} {$n < 288} {incr n} {
     lappend pattern [expr {$n % 4 != 3}]
 }
-set names {time v(clk) v(bit) v(inp_src) v(inn_src)}
+set names {time v(clk) v(bit) v(inp_src) v(inn_src) v(xdut.dacp) v(xdut.dacn)}
 
 # One run folder as signoff leaves it, with the pins the deck applied
 proc folder {name pins} {
     set path [file join $::scratch $name]
     file mkdir $path
-    cases::tran [file join $path tran.txt] $::pattern -names $::names -pins $pins
+    cases::tran [file join $path tran.txt] $::pattern -names $::names -pins $pins -dac 20e-9
     return $path
 }
 
@@ -52,7 +52,10 @@ test tran_post-1.1 {known density at the right pins} -body {
     run tran_post.tcl [list SIGNOFF_DIR $right SIGNOFF_VDD 1.2 SIGNOFF_VIN_FS 0.5]
 } -result {0 {density = 0.750000
 density_ideal = 0.750000
-density_error_pct = 0.0000}}
+density_error_pct = 0.0000
+dac_delay_ns = 20.0000
+dac_delay_sigma_ps = 0.00
+dac_transitions = 128}}
 
 test tran_post-1.2 {the same bits against the opposite input} -body {
     run tran_post.tcl [list SIGNOFF_DIR $right SIGNOFF_VDD 1.2 SIGNOFF_VIN_FS -0.5]

@@ -69,16 +69,20 @@ proc cases::pwl {points times} {
 # edge n, as a comparator would. In the split style bit n is held only
 # around falling edge n (T/4 to 3T/4) and its complement around the next
 # rising edge, so a sampler on the wrong edge reads the inverse stream.
-# Constant input pins, as the tran bench writes them, follow in -pins.
+# Constant input pins, as the tran bench writes them, follow in -pins. With
+# -dac, a differential DAC follows the bit in two more columns: its legs
+# change together, each crossing mid-supply the given delay after the
+# rising clock edge (the delays are taken in turn, one a clock).
 proc cases::tran {path bits args} {
     set options [dict merge {
-        -vdd 1.2 -period 390.625e-9 -style latched -skip {} -names {time v(clk) v(bit)} -pins {}
+        -vdd 1.2 -period 390.625e-9 -style latched -skip {} -names {time v(clk) v(bit)} -pins {} -dac {}
     } $args]
     set vdd [dict get $options -vdd]
     set period [dict get $options -period]
     set edge 1e-9
     set clock {0 0}
     set stream {0 0}
+    set dac {0 0}
     set n 0
     foreach bit $bits {
         set start [expr {$n * $period}]
@@ -97,20 +101,34 @@ proc cases::tran {path bits args} {
             lappend stream $quarter [lindex $stream end] [expr {$quarter + $edge}] $high \
                 $three $high [expr {$three + $edge}] $low
         }
+        set delays [dict get $options -dac]
+        if {[llength $delays]} {
+            set change [expr {$start + [lindex $delays [expr {$n % [llength $delays]}]]}]
+            lappend dac $change [lindex $dac end] [expr {$change + $edge}] $high
+        }
         incr n
     }
     set end [expr {$n * $period}]
     lappend clock $end 0
     lappend stream $end [lindex $stream end]
+    lappend dac $end [lindex $dac end]
 
     set times {}
-    foreach {t v} [concat $clock $stream] {
+    foreach {t v} [concat $clock $stream [lrange $dac 2 end]] {
         lappend times $t
     }
     set times [lsort -real -unique $times]
     set rows {}
-    foreach t $times c [cases::pwl $clock $times] b [cases::pwl $stream $times] {
-        lappend rows [list $t $c $b {*}[dict get $options -pins]]
+    set legs {}
+    if {[llength [dict get $options -dac]]} {
+        set legs [cases::pwl $dac $times]
+    }
+    foreach t $times c [cases::pwl $clock $times] b [cases::pwl $stream $times] p $legs {
+        set row [list $t $c $b {*}[dict get $options -pins]]
+        if {$p ne ""} {
+            lappend row $p [expr {$vdd - $p}]
+        }
+        lappend rows $row
     }
     return [cases::write $path [dict get $options -names] $rows]
 }
