@@ -12,19 +12,48 @@ TEMP_ff := 70
 VDD     ?= $(VDD_$(CORNER))
 TEMP    ?= $(TEMP_$(CORNER))
 
-.PHONY: tran startup tone blocks core sndr datasheet test unit pending signoff
+# Every leaf layout script runs through this one Magic command, in batch
+# with the kit's start-up file.
+PDK_ROOT   ?= /opt/pdk
+PYTHON_EXE ?= python3
+export PDK_ROOT
+MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LEAVES  := integ1_rc
+LAYOUTS := $(LEAVES:%=build/layout/%.gds)
+
+.PHONY: tran startup tone layout pictures blocks core sndr datasheet test unit pending signoff
 
 # whole modulator at both DC inputs, one corner
-tran:
+tran: $(LAYOUTS)
 	@tclsh scripts/conditions.tcl $(LIMITS) "$(CORNER)" "$(VDD)" "$(TEMP)"
 	signoff sim $(CONFIG) tran -j 2 --corner $(CORNER) --at vdd=$(VDD) --at temp=$(TEMP) --at vin_fs=0.5,-0.5
 
 # power-up, and a -6.02 dBFS tone
-startup tone:
+startup tone: $(LAYOUTS)
 	@tclsh scripts/conditions.tcl $(LIMITS) "$(CORNER)" "$(VDD)" "$(TEMP)"
 	signoff sim $(CONFIG) $@ -j 1 --corner $(CORNER) --at vdd=$(VDD) --at temp=$(TEMP) --samples 0
 
-blocks core sndr datasheet:
+# drawn leaves; the benches simulate what is extracted from them
+layout: $(LAYOUTS)
+
+build/layout/%.gds: layout/%.tcl layout/lib/draw.tcl layout/lib/gds.tcl
+	@mkdir -p build/layout/$*
+	@rm -f $@
+	cd build/layout/$* && LAYOUT_GDS=$(CURDIR)/$@ $(MAGIC) $(CURDIR)/$< </dev/null >magic.log 2>&1 \
+	    || { tail -n 20 magic.log >&2; exit 1; }
+	@test -s $@
+
+# pictures of the leaves for the documents
+pictures: $(LEAVES:%=doc/layout/%.png)
+
+doc/layout/%.png: build/layout/%.gds layout/picture.py
+	$(PYTHON_EXE) layout/picture.py $< $@
+
+# the drawn core, then its DRC, LVS and extracted rows
+core: $(LAYOUTS)
+	signoff run signoff/core.toml
+
+blocks sndr datasheet:
 	@echo "make $@: not built yet" >&2; exit 1
 
 # tcltest cases, the open items, then the whole sign-off
@@ -37,7 +66,7 @@ pending:
 	@echo "signoff/pending:"; grep -v '^#' signoff/pending
 
 # every configuration in signoff/, each whole
-signoff:
+signoff: $(LAYOUTS)
 	@status=0; for config in $(filter-out %.limits.toml signoff/dev_%,$(wildcard signoff/*.toml)); do \
 	    signoff run $$config || status=1; \
 	done; exit $$status

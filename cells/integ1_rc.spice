@@ -1,4 +1,4 @@
-* resistors, capacitors and wire loads around the OTA
+* Rin, Rdac, the pull-downs and C1 around OTA1, drawn in layout/integ1_rc.tcl
 .subckt integ1_rc vinp vinn dacp dacn outp outn vgp vgn vss
 
 * Rin, 3 units of 45 k
@@ -37,10 +37,4 @@ xc1n2 vgn outn cap_cmim w=74.1u l=74.1u
 xc1n3 vgn outn cap_cmim w=74.1u l=74.1u
 xc1n4 vgn outn cap_cmim w=74.1u l=74.1u
 
-* wire loads
-* Each output carries the bottom plates of C1 (about 0.2 pF) and the route to integ2.
-xwoutp outp vss cparasitic c=220f
-xwoutn outn vss cparasitic c=220f
-xwvgp vgp vss cparasitic c=20f
-xwvgn vgn vss cparasitic c=20f
 .ends integ1_rc

@@ -23,9 +23,11 @@ The loop is a CIFF chain of two active-RC integrators (rppd resistors, cap_cmim 
 
 ## Results
 
-All figures below are from the schematic (transistors with junction areas and estimated wire loads), simulated with ngspice through `signoff`. None is from the model or an extracted layout yet.
+All figures below are simulated with ngspice through `signoff`. The blocks are schematics (transistors with junction areas and estimated wire loads), except integ1_rc, the resistors and C1 around OTA1, which is drawn and simulated as extracted from its layout. None is from the model yet.
 
 Each figure is the worst over the corners and conditions that its row names, from `signoff run signoff/dialoop.toml` as `make test` runs it (benches `tran`, `startup`, `ota1_ac`, `ota2_ac`, `cm_loop`, `noise` and `tone`). The corners are tt (1.2 V, 27 C), ss (1.08 V, 0 C, resistors and capacitors wcs) and ff (1.32 V, 70 C, bcs), and the rows add the supply and temperature ends where the specification asks for them. Mismatch rows use 20 fixed-seed samples at tt.
+
+The tran, startup and tone rows are from the whole run made before integ1_rc was drawn, on its schematic. The cm_loop, ota1_ac, ota2_ac and noise rows were run again on the extracted integ1_rc with `signoff sim signoff/dialoop.toml BENCH --corner C`, one corner at a time, over the same supply and temperature ends.
 
 | Figure | Limit | Worst | Where | Bench | Source |
 |---|---|---|---|---|---|
@@ -37,16 +39,16 @@ Each figure is the worst over the corners and conditions that its row names, fro
 | OTA1 / OTA2 tail VDS - VDSAT | at least 0 mV | 86 / 77 mV | ss | tran | schematic |
 | OTA1 / OTA2 output CM, mismatch | at most 30 mV | 17.5 / 18.3 mV | tt, 20 samples | startup | schematic |
 | OTA1 / OTA2 CM settling after the supply ramp | at most 10 us | 7.0 / 2.8 us | ss, 70 C / ss, 0 C | startup | schematic |
-| OTA1 / OTA2 CM loop phase margin | at least 45 deg | 137 / 125 deg | ff / ss, 0 C, 1.32 V | cm_loop | schematic |
-| OTA1 DC gain with its loads | at least 30 dB | 32.1 dB | ff, 70 C, 1.08 V | ota1_ac | schematic |
-| OTA1 GBW with its loads | at least 13 MHz | 35.1 MHz | ss, 70 C, 1.08 V | ota1_ac | schematic |
-| OTA1 phase margin | at least 55 deg | 86.8 deg | ff, 0 C, 1.32 V | ota1_ac | schematic |
-| OTA2 phase margin | at least 45 deg | 91.8 deg | ss, 0 C, 1.32 V | ota2_ac | schematic |
-| Input-referred noise, 20 Hz to 20 kHz | at most 25 uVrms | 22.3 uVrms | ss, 70 C, 1.08 V | noise | schematic, an estimate from .noise |
+| OTA1 / OTA2 CM loop phase margin | at least 45 deg | 137 / 125 deg | ff / ss, 0 C, 1.32 V | cm_loop | schematic, integ1_rc extracted |
+| OTA1 DC gain with its loads | at least 30 dB | 32.1 dB | ff, 70 C, 1.08 V | ota1_ac | schematic, integ1_rc extracted |
+| OTA1 GBW with its loads | at least 13 MHz | 31.0 MHz | ss, 70 C, 1.08 V | ota1_ac | schematic, integ1_rc extracted |
+| OTA1 phase margin | at least 55 deg | 88.6 deg | tt, 0 C, 1.32 V | ota1_ac | schematic, integ1_rc extracted |
+| OTA2 phase margin | at least 45 deg | 91.8 deg | ss, 0 C, 1.32 V | ota2_ac | schematic, integ1_rc extracted |
+| Input-referred noise, 20 Hz to 20 kHz | at most 25 uVrms | 22.3 uVrms | ss, 70 C, 1.08 V | noise | schematic, integ1_rc extracted, an estimate from .noise |
 | OTA1 / OTA2 pair VDS at a -6.02 dBFS tone | at least 100 mV (own row) | 122 / 113 mV | ff | tone | schematic |
 | SNDR, DR, SFDR, model agreement | | not built yet | | | model |
 
-The noise figure is an estimate from .noise of the integrator with the DAC static, because ngspice has no periodic noise analysis. The extracted layout of the first integrator is not drawn yet, so no figure is from an extracted netlist.
+The noise figure is an estimate from .noise of the integrator with the DAC static, because ngspice has no periodic noise analysis. On the schematic integ1_rc, OTA1's GBW was 35.1 MHz and its phase margin 86.8 deg. The extracted wiring adds about 50 fF between the virtual grounds and 31 fF between the outputs, which the schematic's wire loads did not have, and that takes 12 to 16% off the GBW at every corner (`doc/layout.rst`). OTA1's phase margin rose by about 2 deg, and its gain and the noise moved by less than 0.1%. OTA1, cmfb1 and the level above them are not drawn yet. A tran run at tt on the extracted integ1_rc (`make tran CORNER=tt`) gave a ones-density error of 0.073 %FS at +0.5 FS and 0.036 %FS at -0.5 FS, and 81.7 uW.
 
 The single-thread CPU time of one 288-clock transient at tt is 2 min 36 s (`time signoff sim signoff/dialoop.toml tran --corner tt --at vin_fs=0.5`, post script included), against the 4 minutes that the plan allows. The start-up run takes about 1 minute.
 
@@ -64,7 +66,7 @@ Rows not met yet, and parts not built yet, are listed in `signoff/pending`, whic
 
 ## Set-up and use
 
-The project needs these tools, all present on the project's machine: `signoff` (the sign-off command), ngspice 45 with the IHP SG13G2 PDK under `$PDK_ROOT`, Tcl 8.6 and GNU make. Only a run whose last line reads `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
+The project needs these tools, all present on the project's machine: `signoff` (the sign-off command), ngspice 45 with the IHP SG13G2 PDK under `$PDK_ROOT`, Magic 8.3 for the layouts, Tcl 8.6 and GNU make. signoff runs KLayout and netgen itself, and `make pictures` needs the klayout Python module (`$PYTHON_EXE`). Only a run whose last line reads `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
 From a fresh clone, two commands do the set-up and the work:
 
@@ -73,7 +75,7 @@ make tran CORNER=tt VDD=1.2 TEMP=27    # whole modulator at +/- half scale
 make test                              # tcltest cases, then signoff run
 ```
 
-`make tran` accepts the corners tt, ss and ff, VDD from 1.08 to 1.32 V and TEMP from 0 to 70 C, and refuses anything else. `make startup` runs the power-up bench at one corner. The targets `blocks`, `core`, `sndr` and `datasheet` are not built yet and say so.
+`make tran` accepts the corners tt, ss and ff, VDD from 1.08 to 1.32 V and TEMP from 0 to 70 C, and refuses anything else. `make startup` runs the power-up bench at one corner. `make layout` draws the leaf layouts into `build/layout/` (only integ1_rc so far), and every target that simulates builds them first. `make core` draws them and then runs `signoff run signoff/core.toml`, which still names integ1, not drawn yet. The targets `blocks`, `sndr` and `datasheet` are not built yet and say so.
 
 ## Layout of the repository
 
@@ -83,5 +85,6 @@ make test                              # tcltest cases, then signoff run
 | `benches/` | plain ngspice decks, one a bench, and the shared integrator fixture |
 | `scripts/` | Tcl measurements (ones-density, loop gain, input pins) and their front ends |
 | `tests/` | tcltest cases; `tests/cases/` holds the generator of the project's own inputs |
+| `layout/` | Magic Tcl scripts of the drawn leaves, their helpers in `layout/lib/`, and the script of the layout pictures |
 | `signoff/` | the configuration, the locked limits and the pending list |
-| `doc/` | the design review and short notes on each design failure |
+| `doc/` | the design review, the layout (`doc/layout.rst`) and short notes on each design failure |
