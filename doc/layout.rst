@@ -36,8 +36,9 @@ Rin and Rdac units sit in the middle of the row in the order
 so both Rdac chains have their centroid on the row's centre and the two Rin
 chains a sixth of a pitch to either side. Each 900 k pull-down is ten units
 in series, vgp's on the left of the row and vgn's mirrored on the right.
-Every group has a dummy at its outer end, with both heads tied to the
-substrate ring, so LVS drops them. LVS also merges the series units, so the
+The Rin and Rdac units have a dummy at each end, and each pull-down a dummy
+at the end of the row. Both heads of every dummy go to the substrate ring,
+so LVS drops them. LVS also merges the series units, so the
 schematic keeps one 1751 um pull-down a side. The heads reach their nets
 through Metal1 stubs and Metal2 tracks above and below the row, with the
 virtual grounds on the innermost tracks and the ports on the outermost.
@@ -55,10 +56,10 @@ pattern stays common centroid.
 =====  =======  ===================================================
 Port   Layer    Place
 =====  =======  ===================================================
-vinp   Metal2   top outer track, left end
-vinn   Metal2   top outer track, left end
-dacp   Metal2   bottom outer track, left end
-dacn   Metal2   bottom outer track, left end
+vinp   Metal2   outer track above the row, left end
+vinn   Metal2   outer track above the row, left end
+dacp   Metal2   outer track below the row, left end
+dacn   Metal2   outer track below the row, left end
 outp   Metal4   riser on the left of the plates
 outn   Metal4   riser on the right of the plates
 vgp    Metal3   riser between the row and the plates
@@ -87,29 +88,32 @@ Wiring capacitance          1629 fF (integ1_rc.wiring_fF)
 
 Of the 1629 fF, 911 fF sit on the 38 rppd bodies, which Magic extracts as
 nodes of their own with no device on them. The kit's rppd model carries its
-body capacitance itself, so those nodes only float. The rest, between real
-nets:
+body capacitance itself, so those nodes only float. The other 718 fF lie
+between real nets, and the ports carry most of it:
 
-=============  ==========  =============================================
-Nets           C (fF)      Mostly
-=============  ==========  =============================================
-outp, vss      226         bottom plates to substrate
-outn, vss      228         bottom plates to substrate
-vgp, vss       41          TopMetal1 bus and Metal3 riser
-vgn, vss       40          TopMetal1 bus and Metal3 riser
-vgp, vgn       50          the two TopMetal1 buses, 2 um apart
-outp, outn     31          neighbouring bottom plates, 2 um apart
-outp, vgp      26          beside C1, adds to it
-outn, vgn      25          beside C1, adds to it
-=============  ==========  =============================================
+=============  ==========
+Nets           C (fF)
+=============  ==========
+outp, vss      226
+outn, vss      228
+vgp, vss       41
+vgn, vss       40
+vgp, vgn       50
+outp, outn     31
+outp, vgp      26
+outn, vgn      25
+=============  ==========
 
-The schematic's estimate was 220 fF on each output and 20 fF on each
-virtual ground, with nothing between the two sides. The couplings across
-the sides are what move OTA1's bandwidth: they load the pair's gates and
-the outputs differentially, where the pair's own gate capacitance is only a
-few hundred fF. Spreading the plates to 5 um and the buses to 8 um cut
-vgp-vgn to 26 fF and outp-outn to 27 fF for 5% more area. We kept the
-compact array because OTA1's GBW has a wide margin.
+The output loads are mostly the bottom plates over the substrate, close to
+the schematic's estimate of 220 fF. The schematic put 20 fF on each virtual
+ground and nothing between the two sides. OTA1's loop gain crosses unity
+near 35 MHz, where C1 ties each output to its virtual ground, so every
+capacitance on these four nets loads the OTA, and the couplings across the
+sides count twice for the differential signal. That is where the GBW below
+goes. A variant with the plates 5 um and the TopMetal1 buses 8 um apart cut
+vgp-vgn to 26 fF and outp-outn to 27 fF and gave 33.7 MHz at tt instead of
+32.4 MHz, for 5% more area. We kept the compact array because OTA1's GBW has
+a wide margin.
 
 Benches on the extracted integ1_rc
 ----------------------------------
@@ -131,6 +135,33 @@ The run's summary line lists one block fewer as schematic once the
 ``[[cell]]`` entry is in, and the deck's cells file then holds Magic's
 netlist of integ1_rc (devices named X0, X1 and so on, with its wiring
 capacitors). The CM loop's phase margin moved by less than 0.1 degree.
+
+Transistors
+-----------
+
+ota1 and cmfb1 will use the FET generators in the same way. A trial cell
+outside the project passed the kit's DRC and LVS through signoff: one
+sg13_lv_nmos, one sg13_lv_pmos in a well of its own whose tap goes to a
+port, and one sg13_lv_pmos in a well at vdd, each with two fingers of
+2 um by 1 um. What worked:
+
+- ``draw::device sg13_lv_nmos w 2 l 1 nf 2 guard 0 topc 1 botc 0 doports 0
+  viasrc 0 viadrn 0 viagate 0``. The generator's w is per finger, while the
+  schematic's w is the total over ng fingers. With ``botc 0`` the shared
+  source leaves downwards on Metal1, the gates are strapped over their top
+  contacts, and the drains are joined on Metal2.
+- The pMOS generator draws an n-well around its device even with
+  ``guard 0``. The tap is our own nsd strip with an nsc contact in an nwell
+  rectangle painted against that well, so the two merge. Magic extracts the
+  well as the net of the tap's Metal1, here the port well, apart from vdd.
+  Wells of different nets 2.56 um apart passed DRC.
+- Magic extracts each finger as a device with its own drain and source
+  areas, and LVS merges them into the schematic's one device. The pMOS body
+  is compared: the same layout against a schematic with that body on vdd
+  failed LVS ("port vdd lacks 1 sg13_lv_pmos body").
+- The generator's guard ring (``guard 1``) leaves no room inside it: gates
+  and drains can only leave on Metal2, and the 0.16 um gate contact stripe
+  needs extra Metal1 under a Via1.
 
 Traps of the kit's generators
 -----------------------------

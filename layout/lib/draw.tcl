@@ -64,14 +64,22 @@ proc draw::size {cell} {
     return [list [expr {$x2 - $x1}] [expr {$y2 - $y1}]]
 }
 
-# an instance of cell centred on x y
+# An instance of cell centred on x y. getcell does not put a FET cell's
+# drawn extent where asked, so the instance is moved by what is left over.
 proc draw::place {cell name x y} {
-    lassign [draw::size $cell] width height
-    set x1 [draw::snap [expr {$x - $width / 2.0}]]
-    set y1 [draw::snap [expr {$y - $height / 2.0}]]
-    box values ${x1}um ${y1}um ${x1}um ${y1}um
+    box values 0 0 0 0
     getcell $cell
     identify $name
+    select cell $name
+    lassign [box values] x1 y1 x2 y2
+    set dx [draw::snap [expr {$x - ($x1 + $x2) / 2.0}]]
+    set dy [draw::snap [expr {$y - ($y1 + $y2) / 2.0}]]
+    if {$dx != 0} {
+        move [expr {$dx > 0 ? "e" : "w"}] [expr {abs($dx)}]um
+    }
+    if {$dy != 0} {
+        move [expr {$dy > 0 ? "n" : "s"}] [expr {abs($dy)}]um
+    }
     select clear
 }
 

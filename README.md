@@ -48,7 +48,7 @@ The tran, startup and tone rows are from the whole run made before integ1_rc was
 | OTA1 / OTA2 pair VDS at a -6.02 dBFS tone | at least 100 mV (own row) | 122 / 113 mV | ff | tone | schematic |
 | SNDR, DR, SFDR, model agreement | | not built yet | | | model |
 
-The noise figure is an estimate from .noise of the integrator with the DAC static, because ngspice has no periodic noise analysis. On the schematic integ1_rc, OTA1's GBW was 35.1 MHz and its phase margin 86.8 deg. The extracted wiring adds about 50 fF between the virtual grounds and 31 fF between the outputs, which the schematic's wire loads did not have, and that takes 12 to 16% off the GBW at every corner (`doc/layout.rst`). OTA1's phase margin rose by about 2 deg, and its gain and the noise moved by less than 0.1%. OTA1, cmfb1 and the level above them are not drawn yet. A tran run at tt on the extracted integ1_rc (`make tran CORNER=tt`) gave a ones-density error of 0.073 %FS at +0.5 FS and 0.036 %FS at -0.5 FS, and 81.7 uW.
+The noise figure is an estimate from .noise of the integrator with the DAC static, because ngspice has no periodic noise analysis. On the schematic integ1_rc, OTA1's GBW was 35.1 MHz and its phase margin 86.8 deg. The extracted wiring loads OTA1 more than the schematic's estimate did (50 fF between the virtual grounds, 31 fF between the outputs and about 20 fF more on each virtual ground), which takes 12 to 16% off the GBW at every corner (`doc/layout.rst`). OTA1's phase margin rose by about 2 deg, and its gain and the noise moved by less than 0.1%. OTA1, cmfb1 and the level above them are not drawn yet. A tran run at tt on the extracted integ1_rc (`make tran CORNER=tt`) gave a ones-density error of 0.073 %FS at +0.5 FS and 0.036 %FS at -0.5 FS, and 81.7 uW.
 
 The single-thread CPU time of one 288-clock transient at tt is 2 min 36 s (`time signoff sim signoff/dialoop.toml tran --corner tt --at vin_fs=0.5`, post script included), against the 4 minutes that the plan allows. The start-up run takes about 1 minute.
 
