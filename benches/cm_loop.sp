@@ -48,6 +48,8 @@ let v2 = v(xint1.cmwell)
 let i2 = i(v.xint1.vprobewell)
 let t = -1/(1 - 1/(2*({$vplot}.i1*v2 - {$vplot}.v1*i2) + {$vplot}.v1 + i2))
 wrdata cmloop1.txt t
+let tmag = mag(t)
+meas ac gain1 find tmag at=100
 let tdb = db(t)
 let tph = 180/pi*cph(t)
 meas ac fc1 when tdb=0 fall=last
@@ -70,6 +72,8 @@ let v2 = v(xint2.cmwell)
 let i2 = i(v.xint2.vprobewell)
 let t = -1/(1 - 1/(2*({$vplot}.i1*v2 - {$vplot}.v1*i2) + {$vplot}.v1 + i2))
 wrdata cmloop2.txt t
+let tmag = mag(t)
+meas ac gain2 find tmag at=100
 let tdb = db(t)
 let tph = 180/pi*cph(t)
 meas ac fc2 when tdb=0 fall=last
@@ -78,6 +82,15 @@ let fc2_khz = fc2/1e3
 let pm2_deg = 180 + phase2
 print fc2_khz pm2_deg
 alter @i.xint2.iprobewell[acmag] = 0
+
+* deepest drop: each OTA's well held 0.5 V above its error amplifier's output,
+* so the CM falls until the amplifier's second stage gives all of its tail to R
+alter @v.xint1.vprobewell[dc] = -0.5
+alter @v.xint2.vprobewell[dc] = -0.5
+op
+let well1_drop_limit_mv = 1000*(supply - v(xint1.cmwell))
+let well2_drop_limit_mv = 1000*(supply - v(xint2.cmwell))
+print well1_drop_limit_mv well2_drop_limit_mv
 quit
 .endc
 .end
