@@ -4,6 +4,11 @@
 .include cells/integ2.spice
 .include cells/dialoop.spice
 
+* A 1 T shunt from every node to ground keeps ngspice from stopping with
+* "timestep too small" at a clock edge, which a few runs met; it adds about
+* 1 pA a node.
+.options rshunt=1e12
+
 * input, 100 ohm a side
 Rinp inp_src inp 100
 Rinn inn_src inn 100

@@ -40,9 +40,7 @@ Cfilt2 cm2f 0 {tclk/1k}
 Berr1 err1 0 v=abs(v(cm1f)-{vdd/2})
 Berr2 err2 0 v=abs(v(cm2f)-{vdd/2})
 
-* A 1 T shunt on every node keeps the solver off a timestep-too-small stop that one
-* mismatch sample met near a clock edge; it adds about 1 pA a node.
-.options method=gear reltol=1e-4 rshunt=1e12
+.options method=gear reltol=1e-4
 .save v(vdd) v(cm1) v(cm2) v(err1) v(err2) v(xdut.xinteg1.well) v(xdut.xinteg2.well)
 + v(xdut.xinteg1.xota.tail) v(xdut.xinteg2.xota.tail)
 + @n.xdut.xinteg1.xota.xtail.nsg13_lv_nmos[vdss] @n.xdut.xinteg2.xota.xtail.nsg13_lv_nmos[vdss]
