@@ -12,5 +12,5 @@ A zero resistor in series with the 1.2 pF compensation capacitor adds phase
 at the crossover. At 450 k the zero sat at 300 kHz, the loop's gain above
 the zero stayed above one up to 3.5 MHz, and the margin fell to 6 degrees
 for OTA2 at ss. With 100 k (zero near 1.3 MHz) the margin is 71 to 97
-degrees at every corner and end, and 60 k more resistance at the rhigh
-high corner still leaves 51 degrees.
+degrees at every corner and end. A resistor 60% longer still left
+51 degrees at ss, so the rhigh spread is covered.

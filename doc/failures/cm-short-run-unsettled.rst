@@ -11,5 +11,5 @@ about 25 clocks to settle from reset, and OTA2's well drop follows them, from
 
 The rows now read ``cm_op``, the operating point of both integrators in the
 fixture of the AC benches, which is the settled state. Over 20 samples its
-spread (1.8 and 1.6 mV rms at tt, 70 C) matches that of the start-up bench
-at tt (1.9 and 1.9 mV rms).
+spread (1.8 and 1.6 mV rms for OTA1 and OTA2 at tt, 70 C) matches that of
+the 100-clock start-up bench at tt (1.9 and 2.1 mV rms).
