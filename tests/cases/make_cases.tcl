@@ -183,6 +183,39 @@ proc cases::ota_gain {path a0 pole {from 10.0} {to 100e6}} {
     return [cases::write $path {frequency v(out) v(out)} $rows]
 }
 
+# Square wave of +/-1 as bits, period samples long, after settle bits of
+# ones. Its odd harmonics have exactly known amplitudes.
+proc cases::square_bits {count period {settle 0}} {
+    set bits [lrepeat $settle 1]
+    for {set n 0} {$n < $count} {incr n} {
+        lappend bits [expr {$n % $period < $period / 2 ? 1 : 0}]
+    }
+    return $bits
+}
+
+# Sum of coherent sines, each {bin amplitude}, over count samples
+proc cases::tones {count tones} {
+    set step [expr {2.0 * acos(-1) / $count}]
+    set samples {}
+    for {set n 0} {$n < $count} {incr n} {
+        set value 0.0
+        foreach tone $tones {
+            lassign $tone bin amplitude
+            set value [expr {$value + $amplitude * sin($step * $bin * $n)}]
+        }
+        lappend samples $value
+    }
+    return $samples
+}
+
+# Bits one a line, as the model will write them
+proc cases::bit_file {path bits} {
+    set channel [open $path w]
+    puts $channel [join $bits "\n"]
+    close $channel
+    return $path
+}
+
 # Copy of a good file with one fault: truncated, garbled, short row,
 # decreasing scale, no header, empty
 proc cases::damage {source target fault} {
@@ -240,6 +273,12 @@ proc cases::make_all {folder} {
     cases::ota_gain [file join $folder ota_gain.dat] 50.0 1e6
     foreach fault {truncated garbled short decreasing headless empty} {
         cases::damage [file join $folder density_075.dat] [file join $folder wave_$fault.dat] $fault
+    }
+    set square [cases::square_bits 4096 512 64]
+    cases::tran [file join $folder spectrum_square.dat] $square
+    cases::bit_file [file join $folder spectrum_square.bits] $square
+    foreach fault {truncated garbled} {
+        cases::damage [file join $folder spectrum_square.dat] [file join $folder spectrum_$fault.dat] $fault
     }
 }
 
