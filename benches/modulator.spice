@@ -16,6 +16,11 @@ Xclkn1 clk_b clk_a 0 0 sg13_lv_nmos w=0.5u l=0.13u
 Xclkp2 clk clk_b vbench vbench sg13_lv_pmos w=2u l=0.13u
 Xclkn2 clk clk_b 0 0 sg13_lv_nmos w=1u l=0.13u
 
+* Pad and wire load of the clock input. With only the driver's gates on clk_a
+* (a few fF, a few ps with Rclk) a tone run of an earlier cut stopped there
+* with "timestep too small" after 5,445 clocks.
+Cpad clk_a 0 0.5p
+
 Xdut vdd 0 inp inn clk ibias bit dialoop
 
 * decimator input flip-flop, its D pin
