@@ -12,7 +12,7 @@ TEMP_ff := 70
 VDD     ?= $(VDD_$(CORNER))
 TEMP    ?= $(TEMP_$(CORNER))
 
-.PHONY: tran startup tone blocks core sndr datasheet test unit pending signoff
+.PHONY: tran startup tone spectrum blocks core sndr datasheet test unit pending signoff
 
 # whole modulator at both DC inputs, one corner
 tran:
@@ -23,6 +23,15 @@ tran:
 startup tone:
 	@tclsh scripts/conditions.tcl $(LIMITS) "$(CORNER)" "$(VDD)" "$(TEMP)"
 	signoff sim $(CONFIG) $@ -j 1 --corner $(CORNER) --at vdd=$(VDD) --at temp=$(TEMP) --samples 0
+
+# Transistor spectrum and its floor at one corner, outside CI: a -6.02 dBFS
+# tone over 64 + 4096 clocks, then the ideal discrete-time loop's figures.
+# The transistor run takes about 35 minutes at tt on one core.
+spectrum:
+	@tclsh scripts/conditions.tcl $(LIMITS) "$(CORNER)" "$(VDD)" "$(TEMP)"
+	signoff sim $(CONFIG) spectrum spectrum_floor -j 2 --corner $(CORNER) --at vdd=$(VDD) --at temp=$(TEMP)
+	@echo "discrete-time reference, power mean over 64 tone phases:"
+	@tclsh scripts/spectrum.tcl reference -phases 64
 
 blocks core sndr datasheet:
 	@echo "make $@: not built yet" >&2; exit 1
