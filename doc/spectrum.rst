@@ -1,0 +1,263 @@
+Transistor spectrum
+===================
+
+``make spectrum`` runs the whole modulator on transistors with a -6.02 dBFS
+tone and takes the spectrum of its bitstream. Beside it, the same deck runs
+an ideal loop of the same resistors and capacitors, which shows how much the
+transient itself costs, and the ideal discrete-time loop gives the yardstick
+that both are held to. None of this is in CI, and no row of the
+specification judges it; the SNDR row belongs to the model.
+
+Bench
+-----
+
+``benches/spectrum.sp`` and ``benches/spectrum_floor.sp`` differ only in
+the fixture that they include. The transistor deck includes the shared
+modulator fixture of the tran, start-up and tone benches, and the floor deck
+includes ``benches/ideal_modulator.spice``. Both take the tone, the supplies,
+the run length and the integration settings from
+``benches/spectrum_run.spice``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Value
+   * - Tone
+     - u = 0.5 (0.5 FS/2 a pin, FS = 0.75 VDD), at fs 7/4096 = 4.375 kHz
+   * - Run
+     - 64 settling clocks, then 4096 analysed, from integrators reset to
+       mid-supply
+   * - Integration
+     - gear, reltol=1e-4, 10 ns largest step (parameters ``rel_tol``,
+       ``abs_tol``, ``volt_tol``, ``charge_tol``, ``max_step``)
+   * - Saved
+     - time, v(clk) and v(bit), written with 12 digits
+   * - Tone phase
+     - parameter ``phase`` in degrees, 0 by default
+
+The ideal loop has the IP's values (Rin 135 k, Rdac 180 k, C1 33 pF, R2
+500 k, C2 2 pF, Rsum1 400 k, Rsum2 233 k, Rpus 233 k) around VCVS
+amplifiers with a gain of 10^6, a flop behind a threshold at zero on the sum
+node, and a two-level DAC of dac_bridge outputs. The XSPICE parts keep their
+1 ns delays, so the DAC edges are centred 2.0 ns after clk crosses
+mid-supply, near the transistor loop's 1.5 ns from clock to bit. The flop runs
+from a d_pwm clock that crosses together with clk, because a threshold on
+clk would put up to a time step of jitter on the DAC edges.
+
+Measurement
+-----------
+
+``scripts/spectrum.tcl`` samples the bit at each falling clock edge, as the
+density measurement does, drops the 64 settling clocks and maps the next
+4096 bits to +1 and -1. A periodic 4-term Blackman-Harris window puts a
+coherent tone into exactly seven bins. The band runs from bin 4 (bins 0 to
+3 hold the window's DC) to bin 32 (20 kHz, fs/128), so the tone occupies
+bins 4 to 10, HD2 bins 11 to 17 and HD3 bins 18 to 24.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Definition
+   * - sndr_db
+     - tone over every other in-band bin
+   * - snr_db
+     - the same without the HD2 and HD3 bins
+   * - hd2_dbc, hd3_dbc
+     - each harmonic's seven bins over the tone
+   * - sfdr_db
+     - tone over the largest other in-band component, taken as its peak bin
+       and three on either side
+   * - signal_dbfs
+     - tone level against a full-scale sine (-6.02 dBFS for u = 0.5)
+   * - density
+     - share of ones over the 4096 analysed clocks
+
+The same procedure takes a plain file of bits, one a line, which the model
+will write. ``tclsh scripts/spectrum.tcl reference -phases K`` runs the
+ideal discrete-time loop (two delaying integrators, gains 2 and 1 into a
+sign quantiser, NTF = (1 - z^-1)^2) with the same tone and analysis.
+
+Scatter of one record
+---------------------
+
+One record of 4096 clocks leaves 22 noise bins in band, and most of the
+noise sits in the top few. A single record's SNDR therefore scatters
+widely. The discrete-time loop alone gives 64.9 to 75.6 dB over 64 tone
+phases, with a deviation of 1.8 dB and a power mean of 69.5 dB. Any change
+of settings, fixture or corner moves the bits and draws another record. The
+floor is therefore compared as a power mean over tone phases, and a single
+SNDR of either deck is known to about 2 dB unless distortion dominates it.
+Several waveforms or phases given to ``scripts/spectrum.tcl`` give the power
+means and the scatter.
+
+Floor of the transient
+----------------------
+
+Each setting ran the floor deck at 64 tone phases over half a tone period,
+one thread, for example:
+
+::
+
+   P=$(tclsh <<< 'puts [join [lmap k [lsearch -all [lrepeat 64 x] x] {expr {180.0*$k/64}}] ,]')
+   signoff sim signoff/dialoop.toml spectrum_floor --corner tt -j 1 \
+       --at phase=$P --at rel_tol=1e-4 --at max_step=10n
+   tclsh scripts/spectrum.tcl wave \
+       build/signoff/dialoop.sim.spectrum_floor/spec/spectrum_floor/*/spectrum.txt -vdd 1.2
+   tclsh scripts/spectrum.tcl reference -phases 64
+
+The discrete-time loop gives 69.52 dB over the same 64 phases. The CPU
+time is that of 200 clocks of the transistor deck at tt on one thread
+(``time signoff sim CONFIG BENCH --corner tt --at run_clocks=200 ...``, with
+a copy of the spectrum bench that has no post script).
+
+.. list-table::
+   :header-rows: 1
+
+   * - gear settings
+     - Floor SNDR, 64 phases
+     - Against the discrete-time loop
+     - Transistors, 200 clocks
+   * - reltol=1e-4, 2 ns
+     - 69.46 dB
+     - -0.06 dB
+     - 105 s
+   * - reltol=1e-4, 5 ns
+     - 69.61 dB
+     - +0.09 dB
+     - 86 s
+   * - reltol=1e-4, 10 ns (chosen)
+     - 69.22 dB
+     - -0.30 dB
+     - 73 s
+   * - reltol=1e-5, 2 ns
+     - 68.82 dB (63 phases)
+     - -0.70 dB
+     - not run
+   * - reltol=1e-6, 2 ns
+     - 69.28 dB
+     - -0.24 dB
+     - not run
+   * - reltol=1e-3, 2 ns
+     - not run
+     -
+     - 66 s
+   * - reltol=1e-3, 10 ns
+     - 69.64 dB
+     - +0.12 dB
+     - 40 s, but the full run stopped
+   * - reltol=1e-3, 20 ns
+     - 69.18 dB
+     - -0.34 dB
+     - 36 s
+   * - reltol=1e-3, 40 ns
+     - 67.10 dB
+     - -2.42 dB
+     - 37 s
+
+abstol, vntol and chgtol were left at ngspice's defaults (1e-12, 1e-6,
+1e-14), because tightening them (abstol=1e-15, vntol=1e-8 or 1e-9,
+chgtol=1e-16) changed no floor figure in the first single-record runs. The
+ensemble resolves about 0.4 dB, so every setting up to a 20 ns step lies
+within 1 dB of the discrete-time loop, and only the 40 ns step falls out.
+One phase of the reltol=1e-5 ensemble lost its waveform, so that row has 63.
+
+reltol=1e-3 would be cheapest, but the first full run there stopped with
+"timestep too small" at ibias after 1,266 clocks
+(``doc/failures/spectrum-loose-tolerance.rst``). The decks therefore keep
+reltol=1e-4 and take a 10 ns step. Over 200 clocks that step looked 30%
+cheaper than the 2 ns step of the other transient benches, but over the
+whole run it saved only 3% (34.6 against 35.7 minutes at tt), because the
+devices set the step for most of the run. Both full runs give the same
+figures within the scatter of one record (below).
+
+The earlier floor figures of 68.1 dB (reltol=1e-4, 2 ns) to 72.5 dB were
+single records of a fixture whose flop was clocked through a threshold. Over
+64 phases, that fixture gives 69.22 dB at reltol=1e-4 and 2 ns, so at the
+benches' settings neither its clock nor the tolerance sets a floor within
+the ensemble's resolution; the spread of those figures was the scatter of
+one record.
+
+Result at tt
+------------
+
+``make spectrum CORNER=tt`` (VDD 1.2 V, 27 C), schematic with junction
+areas and estimated wire loads, one record at tone phase 0:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Transistors
+     - Floor, the ideal loop
+     - Discrete-time loop, 64 phases
+   * - SNDR
+     - 58.90 dB
+     - 68.49 dB
+     - 69.52 dB (64.90 to 75.55, sigma 1.82)
+   * - SNR
+     - 61.73 dB
+     - 69.39 dB
+     - 70.71 dB
+   * - HD2
+     - -67.98 dBc
+     - -79.88 dBc
+     - -83.33 dBc
+   * - HD3
+     - -63.38 dBc
+     - -77.91 dBc
+     - -76.54 dBc
+   * - SFDR
+     - 62.35 dB
+     - 70.10 dB
+     - 71.51 dB
+   * - Tone level
+     - -6.01 dBFS
+     - -6.03 dBFS
+     - -6.02 dBFS
+   * - Density
+     - 0.500000
+     - 0.500244
+     - 0.499985
+
+The transistor run took 34.6 minutes of CPU time on one thread (2086 s for
+the whole make run, of which the floor and the reference take about 10 s).
+A second transistor run at reltol=1e-4 with a 2 ns step (``signoff sim
+signoff/dialoop.toml spectrum --corner tt --at vdd=1.2 --at temp=27 -j 1``,
+35.7 minutes) gave SNDR 58.04 dB, SNR 59.21 dB, HD2 -76.19 dBc, HD3
+-64.59 dBc and SFDR 60.11 dB. The two agree within a decibel except in HD2,
+whose seven bins at this level hold mostly noise (about -80 dBc a bin), so
+HD2 is not resolved by one record. The earlier figures for the same circuit,
+SNDR 61.3 dB, HD3 -62.5 dBc and HD2 -72.7 dBc at fs 17/8192, lie within the
+same spread for HD3 and HD2, but their 69.2 dB without the two harmonics is
+7 to 10 dB above the SNR of both runs here.
+
+Neither transistor run comes close to the floor. In both, the noise lies 8
+to 13 dB above the ideal loop's in every octave from the band up to fs/8,
+with the same slope of about 12 dB an octave, and the bitstream changes state
+on 30 to 31% of the clocks against 58 to 59% in both ideal loops. The clock
+to bit delay is 1.5 ns with a sigma of 0.17 ns, close to the comparator
+bench's 1.50 ns, so the comparator is not late. The extra noise rather
+points to memory or a dead zone in the quantizer at the real sum-node
+signal, or to delay elsewhere in the loop, than to the integrators'
+distortion, which shows up separately as HD3. The cause was not looked for
+here.
+
+Clock input
+-----------
+
+A tone run of an earlier cut stopped with "timestep too small" at the bench
+clock's RC node clk_a after 5,445 clocks. The node had only the driver's
+gates on it, a few ps with the 1 k source, so the fixture now carries a
+0.5 pF pad and wire load there. The stop did not recur before the change
+either: the tone deck stretched to 5,600 clocks at tt, gear, reltol=1e-4
+completed without it in 56 minutes of CPU time. So the pad load is a
+precaution and not a shown fix. The tran bench at tt (``signoff sim
+signoff/dialoop.toml tran -j 1 --corner tt --at vdd=1.2 --at temp=27 --at
+vin_fs=0.5,-0.5``, as ``make tran CORNER=tt`` runs it) gives a density
+error of 0.0606 %FS at +0.5 FS (0.1211 %FS before) and 0.1211 %FS at
+-0.5 FS (unchanged, the same bits). At +0.5 FS the clock, now 0.43 ns later,
+reorders the bits from clock 79 on, and the window's residue moves by a few
+low-weight bits. A change of 0.06 %FS is the size of the window's residue. The ss and ff tran
+runs predate the pad load.

@@ -30,7 +30,7 @@ Each figure is the worst over the corners and conditions that its row names, fro
 | Figure | Limit | Worst | Where | Bench | Source |
 |---|---|---|---|---|---|
 | Ones-density error, +/- half scale | at most 2 %FS | 0.13 %FS | ss, -0.5 FS | tran | schematic |
-| Ones-density error, typical corner | at most 2 %FS | 0.12 %FS | tt, +0.5 FS | tran | schematic |
+| Ones-density error, typical corner | at most 2 %FS | 0.12 %FS | tt, -0.5 FS | tran | schematic |
 | Analog power, 1.2 V | at most 95 uW | 81.7 uW | tt | tran | schematic |
 | OTA1 / OTA2 output CM from mid-supply | at most 30 mV | 7.4 / 21.0 mV | ss / ff | tran | schematic |
 | OTA1 / OTA2 n-well below VDD | at most 350 mV | 87 / 144 mV | ss | tran | schematic |
@@ -44,7 +44,10 @@ Each figure is the worst over the corners and conditions that its row names, fro
 | OTA2 phase margin | at least 45 deg | 91.8 deg | ss, 0 C, 1.32 V | ota2_ac | schematic |
 | Input-referred noise, 20 Hz to 20 kHz | at most 25 uVrms | 22.3 uVrms | ss, 70 C, 1.08 V | noise | schematic, an estimate from .noise |
 | OTA1 / OTA2 pair VDS at a -6.02 dBFS tone | at least 100 mV (own row) | 122 / 113 mV | ff | tone | schematic |
+| SNDR at a -6.02 dBFS tone, one 4096-clock record (no row) | | 58.9 dB (HD3 -63.4 dBc) | tt | spectrum, `make spectrum` | schematic |
 | SNDR, DR, SFDR, model agreement | | not built yet | | | model |
+
+The bench clock's input node clk_a carries a 0.5 pF pad load since the runs above. At tt it moved the density error at +0.5 FS from 0.12 to 0.06 %FS and left -0.5 FS at 0.12 %FS (`make tran CORNER=tt`); the ss and ff figures predate it.
 
 The noise figure is an estimate from .noise of the integrator with the DAC static, because ngspice has no periodic noise analysis. The extracted layout of the first integrator is not drawn yet, so no figure is from an extracted netlist.
 
@@ -73,7 +76,7 @@ make tran CORNER=tt VDD=1.2 TEMP=27    # whole modulator at +/- half scale
 make test                              # tcltest cases, then signoff run
 ```
 
-`make tran` accepts the corners tt, ss and ff, VDD from 1.08 to 1.32 V and TEMP from 0 to 70 C, and refuses anything else. `make startup` runs the power-up bench at one corner. The targets `blocks`, `core`, `sndr` and `datasheet` are not built yet and say so.
+`make tran` accepts the corners tt, ss and ff, VDD from 1.08 to 1.32 V and TEMP from 0 to 70 C, and refuses anything else. `make startup` runs the power-up bench at one corner. `make spectrum CORNER=tt` runs, outside CI, the whole modulator on transistors with a -6.02 dBFS tone over 64 + 4096 clocks beside an ideal loop of the same values under the same settings, and prints SNDR, SNR, HD2, HD3, SFDR and density of both and of the ideal discrete-time loop; `doc/spectrum.rst` has the method, the transient's floor and the figures. The targets `blocks`, `core`, `sndr` and `datasheet` are not built yet and say so.
 
 ## Layout of the repository
 
