@@ -21,7 +21,7 @@ MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magi
 LEAVES  := integ1_rc
 LAYOUTS := $(LEAVES:%=build/layout/%.gds)
 
-.PHONY: tran startup tone layout pictures blocks core sndr datasheet test unit pending signoff
+.PHONY: tran startup tone spectrum layout pictures blocks core sndr datasheet test unit pending signoff
 
 # whole modulator at both DC inputs, one corner
 tran: $(LAYOUTS)
@@ -52,6 +52,15 @@ doc/layout/%.png: build/layout/%.gds layout/picture.py
 # the drawn core, then its DRC, LVS and extracted rows
 core: $(LAYOUTS)
 	signoff run signoff/core.toml
+
+# Transistor spectrum and its floor at one corner, outside CI: a -6.02 dBFS
+# tone over 64 + 4096 clocks, then the ideal discrete-time loop's figures.
+# The transistor run takes about 35 minutes at tt on one core.
+spectrum: $(LAYOUTS)
+	@tclsh scripts/conditions.tcl $(LIMITS) "$(CORNER)" "$(VDD)" "$(TEMP)"
+	signoff sim $(CONFIG) spectrum spectrum_floor -j 2 --corner $(CORNER) --at vdd=$(VDD) --at temp=$(TEMP)
+	@echo "discrete-time reference, power mean over 64 tone phases:"
+	@tclsh scripts/spectrum.tcl reference -phases 64
 
 blocks sndr datasheet:
 	@echo "make $@: not built yet" >&2; exit 1

@@ -32,7 +32,7 @@ The tran, startup and tone rows are from the whole run made before integ1_rc was
 | Figure | Limit | Worst | Where | Bench | Source |
 |---|---|---|---|---|---|
 | Ones-density error, +/- half scale | at most 2 %FS | 0.13 %FS | ss, -0.5 FS | tran | schematic |
-| Ones-density error, typical corner | at most 2 %FS | 0.12 %FS | tt, +0.5 FS | tran | schematic |
+| Ones-density error, typical corner | at most 2 %FS | 0.12 %FS | tt, -0.5 FS | tran | schematic |
 | Analog power, 1.2 V | at most 95 uW | 81.7 uW | tt | tran | schematic |
 | OTA1 / OTA2 output CM from mid-supply | at most 30 mV | 7.4 / 21.0 mV | ss / ff | tran | schematic |
 | OTA1 / OTA2 n-well below VDD | at most 350 mV | 87 / 144 mV | ss | tran | schematic |
@@ -46,9 +46,14 @@ The tran, startup and tone rows are from the whole run made before integ1_rc was
 | OTA2 phase margin | at least 45 deg | 91.8 deg | ss, 0 C, 1.32 V | ota2_ac | schematic, integ1_rc extracted |
 | Input-referred noise, 20 Hz to 20 kHz | at most 25 uVrms | 22.3 uVrms | ss, 70 C, 1.08 V | noise | schematic, integ1_rc extracted, an estimate from .noise |
 | OTA1 / OTA2 pair VDS at a -6.02 dBFS tone | at least 100 mV (own row) | 122 / 113 mV | ff | tone | schematic |
+| SNDR at a -6.02 dBFS tone, one 4096-clock record (no row) | | 58.9 dB (HD3 -63.4 dBc) | tt | spectrum, `make spectrum` | schematic |
 | SNDR, DR, SFDR, model agreement | | not built yet | | | model |
 
 The noise figure is an estimate from .noise of the integrator with the DAC static, because ngspice has no periodic noise analysis. On the schematic integ1_rc, OTA1's GBW was 35.1 MHz and its phase margin 86.8 deg. The extracted wiring loads OTA1 more than the schematic's estimate did (50 fF between the virtual grounds, 31 fF between the outputs and about 20 fF more on each virtual ground), which takes 12 to 16% off the GBW at every corner (`doc/layout.rst`). OTA1's phase margin rose by about 2 deg, and its gain and the noise moved by less than 0.1%. OTA1, cmfb1 and the level above them are not drawn yet. A tran run at tt on the extracted integ1_rc (`make tran CORNER=tt`) gave a ones-density error of 0.073 %FS at +0.5 FS and 0.036 %FS at -0.5 FS, and 81.7 uW.
+
+The bench clock's input node clk_a carries a 0.5 pF pad load since the runs above. At tt it moved the density error at +0.5 FS from 0.12 to 0.06 %FS and left -0.5 FS at 0.12 %FS (`make tran CORNER=tt`); the ss and ff figures predate it.
+
+The noise figure is an estimate from .noise of the integrator with the DAC static, because ngspice has no periodic noise analysis. The extracted layout of the first integrator is not drawn yet, so no figure is from an extracted netlist.
 
 The single-thread CPU time of one 288-clock transient at tt is 2 min 36 s (`time signoff sim signoff/dialoop.toml tran --corner tt --at vin_fs=0.5`, post script included), against the 4 minutes that the plan allows. The start-up run takes about 1 minute.
 
@@ -76,6 +81,8 @@ make test                              # tcltest cases, then signoff run
 ```
 
 `make tran` accepts the corners tt, ss and ff, VDD from 1.08 to 1.32 V and TEMP from 0 to 70 C, and refuses anything else. `make startup` runs the power-up bench at one corner. `make layout` draws the leaf layouts into `build/layout/` (only integ1_rc so far), and every target that simulates builds them first. `make core` draws them and then runs `signoff run signoff/core.toml`, which still names integ1, not drawn yet. The targets `blocks`, `sndr` and `datasheet` are not built yet and say so.
+
+`make tran` accepts the corners tt, ss and ff, VDD from 1.08 to 1.32 V and TEMP from 0 to 70 C, and refuses anything else. `make startup` runs the power-up bench at one corner. `make spectrum CORNER=tt` runs, outside CI, the whole modulator on transistors with a -6.02 dBFS tone over 64 + 4096 clocks beside an ideal loop of the same values under the same settings, and prints SNDR, SNR, HD2, HD3, SFDR and density of both and of the ideal discrete-time loop; `doc/spectrum.rst` has the method, the transient's floor and the figures. The targets `blocks`, `core`, `sndr` and `datasheet` are not built yet and say so.
 
 ## Layout of the repository
 
