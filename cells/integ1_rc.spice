@@ -25,16 +25,29 @@ xrdacn4 rdacn3 vgn vss rppd w=1u l=174u b=0
 xpulldownp vgp vss vss rppd w=0.5u l=1751u b=0
 xpulldownn vgn vss vss rppd w=0.5u l=1751u b=0
 
-* C1, 33 pF a side as four 8.2 pF plates, bottom plate on the output
-* Raised from 20 pF so that y1 at -6 dBFS keeps the pair in saturation at ff 1.32 V 70 C.
-* The loop coefficients do not depend on tau1 with a one-bit quantiser.
-xc1p1 vgp outp cap_cmim w=74.1u l=74.1u
-xc1p2 vgp outp cap_cmim w=74.1u l=74.1u
-xc1p3 vgp outp cap_cmim w=74.1u l=74.1u
-xc1p4 vgp outp cap_cmim w=74.1u l=74.1u
-xc1n1 vgn outn cap_cmim w=74.1u l=74.1u
-xc1n2 vgn outn cap_cmim w=74.1u l=74.1u
-xc1n3 vgn outn cap_cmim w=74.1u l=74.1u
-xc1n4 vgn outn cap_cmim w=74.1u l=74.1u
+* zero resistors, about 5 k, in series with C1
+* A single-stage OTA passes the integrator's input current straight to its output
+* through C1, a zero at gm/C1 near 1.3 MHz. The bit then feeds back on itself at the
+* comparator, and the loop toggled on 31% of the clocks instead of 59%. About 1/gm
+* in series with C1 moves the zero out of the loop's band.
+xrzp vgp ztopp vss rppd w=1u l=20u b=0
+xrzn vgn ztopn vss rppd w=1u l=20u b=0
+
+* C1, 49 pF a side as six 8.2 pF plates, bottom plate on the output
+* The loop coefficients do not depend on tau1 with a one-bit quantiser, so C1 is set
+* by the y1 swing: about 120 mV at the peaks of a -6.02 dBFS tone at ff, where OTA1's
+* gain still holds within 0.25 dB.
+xc1p1 ztopp outp cap_cmim w=74.1u l=74.1u
+xc1p2 ztopp outp cap_cmim w=74.1u l=74.1u
+xc1p3 ztopp outp cap_cmim w=74.1u l=74.1u
+xc1p4 ztopp outp cap_cmim w=74.1u l=74.1u
+xc1p5 ztopp outp cap_cmim w=74.1u l=74.1u
+xc1p6 ztopp outp cap_cmim w=74.1u l=74.1u
+xc1n1 ztopn outn cap_cmim w=74.1u l=74.1u
+xc1n2 ztopn outn cap_cmim w=74.1u l=74.1u
+xc1n3 ztopn outn cap_cmim w=74.1u l=74.1u
+xc1n4 ztopn outn cap_cmim w=74.1u l=74.1u
+xc1n5 ztopn outn cap_cmim w=74.1u l=74.1u
+xc1n6 ztopn outn cap_cmim w=74.1u l=74.1u
 
 .ends integ1_rc

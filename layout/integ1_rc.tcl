@@ -3,7 +3,7 @@
 source [file join [file dirname [info script]] lib draw.tcl]
 
 # C1 plates a side, each 74.1 x 74.1 um (8.2 pF)
-set plates 4
+set plates 6
 set plate 74.1
 
 # rppd units of 45 k, and the 900 k pull-downs cut into equal units
@@ -12,6 +12,9 @@ set unit_l 174
 set pulldown_w 0.5
 set pulldown_l 1751
 set pulldown_units 10
+
+# zero resistors, one unit of 20 um a side, in series with C1
+set zero_l 20
 
 # Rin and Rdac units along the row, one chain name a unit. The Rdac
 # centroids fall on the row's centre and the Rin ones a sixth of a pitch off.
@@ -23,6 +26,8 @@ set chains {
     rinn  {top    {vinn rinn1 rinn2 vgn}}
     rdacp {bottom {dacn rdacp1 rdacp2 rdacp3 vgp}}
     rdacn {bottom {dacp rdacn1 rdacn2 rdacn3 vgn}}
+    rzp   {bottom {vgp ztopp}}
+    rzn   {bottom {vgn ztopn}}
 }
 
 # row and track pitches, um
@@ -46,6 +51,8 @@ draw::run integ1_rc {
     set unit [draw::device rppd w $unit_w l $unit_l bar 0 guard 0 vias 0 doports 0]
     set pulldown_l_unit [expr {double($pulldown_l) / $pulldown_units}]
     set pulldown [draw::device rppd w $pulldown_w l $pulldown_l_unit bar 0 guard 0 vias 0 doports 0]
+    set zero [draw::device rppd w $unit_w l $zero_l bar 0 guard 0 vias 0 doports 0]
+    set zero_head [expr {[lindex [draw::size $zero] 1] / 2.0 - $head}]
     set unit_head [expr {[lindex [draw::size $unit] 1] / 2.0 - $head}]
     set pulldown_head [expr {[lindex [draw::size $pulldown] 1] / 2.0 - $head}]
 
@@ -68,6 +75,7 @@ draw::run integ1_rc {
         lappend slots [list $pulldown pulldownn$i]
     }
     lappend slots [list $pulldown dummy]
+    lappend slots [list $zero rzp1] [list $zero rzn1] [list $zero dummy]
 
     # place the row; x of each unit by name
     set dummies 0
@@ -79,7 +87,7 @@ draw::run integ1_rc {
         set x [expr {$slot * $pitch}]
         draw::place $cell $name $x 0
         set xof($name) $x
-        set headof($name) [expr {$cell eq $unit ? $unit_head : $pulldown_head}]
+        set headof($name) [expr {$cell eq $unit ? $unit_head : ($cell eq $zero ? $zero_head : $pulldown_head)}]
         incr slot
     }
     set row_right [expr {($slot - 1) * $pitch}]
@@ -197,13 +205,13 @@ draw::run integ1_rc {
         if {$net in $ports} {
             set x1 $port_end
         }
-        if {$net eq "vgp"} {
+        if {$net eq "ztopp"} {
             set x2 [expr {$x_vgp + 0.5}]
-        } elseif {$net eq "vgn"} {
+        } elseif {$net eq "ztopn"} {
             set x2 [expr {$x_vgn + 0.5}]
         }
         draw::rect m2 $x1 [expr {$y - $track / 2}] $x2 [expr {$y + $track / 2}]
-        set trackend($side,$net) [list $x1 $y]
+        set trackend($side,$net) [list $x1 $y $x2]
     }
 
     # C1 plates, A (vgp over outp) and B (vgn over outn) in rows A B B A / B A A B
@@ -270,13 +278,13 @@ draw::run integ1_rc {
     draw::rect m4 [expr {$x_outp - 1.0}] [expr {-[lindex $inner_bus 1]}] [expr {$x_outp + 1.0}] [lindex $inner_bus 1]
     draw::rect m4 [expr {$x_outn - 1.0}] [expr {-[lindex $outer_bus 1]}] [expr {$x_outn + 1.0}] [lindex $outer_bus 1]
 
-    # top plate buses in TopMetal1, fed from the virtual-ground risers
-    foreach {net x bus} [list vgp $x_vgp $vgp_bus vgn $x_vgn $vgn_bus] {
+    # top plate buses in TopMetal1, fed through the zero resistors
+    foreach {net x bus} [list ztopp $x_vgp $vgp_bus ztopn $x_vgn $vgn_bus] {
         lassign $bus y1 y2
         set yc [expr {($y1 + $y2) / 2}]
-        lassign $trackend(bottom,$net) - ytrack
+        lassign $trackend(top,$net) - ytrack
         draw::via via2 $x $ytrack 0.4
-        draw::rect m3 [expr {$x - 0.5}] [expr {$ytrack - 0.5}] [expr {$x + 0.5}] $yc
+        draw::rect m3 [expr {$x - 0.5}] $yc [expr {$x + 0.5}] [expr {$ytrack + 0.5}]
         foreach type {m3 m4 m5} {
             draw::via $type $x $yc 2.0
         }
@@ -293,8 +301,10 @@ draw::run integ1_rc {
     }
     draw::pin outp m4 [expr {$x_outp - 1.0}] -1.0 [expr {$x_outp + 1.0}] 1.0
     draw::pin outn m4 [expr {$x_outn - 1.0}] -1.0 [expr {$x_outn + 1.0}] 1.0
-    draw::pin vgp m3 [expr {$x_vgp - 0.5}] -20.0 [expr {$x_vgp + 0.5}] -19.0
-    draw::pin vgn m3 [expr {$x_vgn - 0.5}] -20.0 [expr {$x_vgn + 0.5}] -19.0
+    foreach net {vgp vgn} {
+        lassign $trackend(bottom,$net) - y x2
+        draw::pin $net m2 [expr {$x2 - 1.0}] [expr {$y - $track / 2}] $x2 [expr {$y + $track / 2}]
+    }
     draw::pin vss m1 [expr {$ring_left - $half_ring}] [expr {$ring_y - $half_ring}] [expr {$ring_left + 2.0}] [expr {$ring_y + $half_ring}]
 
     puts "integ1_rc: Magic's own rules find [draw::magic_drc] errors"
