@@ -6,28 +6,38 @@ xdiode ibias ibias vss vss sg13_lv_nmos w=8u l=2u ng=1
 xtail tail ibias vss vss sg13_lv_nmos w=192u l=2u ng=24
 
 * input pair
-* W/L = 20 instead of deep weak inversion: this kit's lv nMOS needs only 0.18 V of VGS
-* at ff 70 C, so a wider pair would leave no drain room when the output swings low
-xinp outn inp tail vss sg13_lv_nmos w=40u l=2u ng=4
-xinn outp inn tail vss sg13_lv_nmos w=40u l=2u ng=4
+* W/L = 20 keeps VGS at ff, 70 C high enough for drain room at the y1 peaks. L = 3 um
+* takes some gds off the 2 um pair, and the 180 um2 gate keeps flicker noise down.
+xinp outn inp tail vss sg13_lv_nmos w=60u l=3u ng=6
+xinn outp inn tail vss sg13_lv_nmos w=60u l=3u ng=6
 
 * load reference, own well at VDD (2 uA)
 xrefsink pref ibias vss vss sg13_lv_nmos w=16u l=2u ng=2
 xref pref pref vdd vdd sg13_lv_pmos w=4u l=6u ng=2
 
-* current-source loads in the controlled well, 9 units of the reference finger
-xloadp outp pref vdd nwell sg13_lv_pmos w=18u l=6u ng=9
-xloadn outn pref vdd nwell sg13_lv_pmos w=18u l=6u ng=9
+* current-source loads in the controlled well, 13 units of the reference finger
+* They carry the pair's and the cross pair's current (15 uA a side) short of balance,
+* so the well drops 60 to 130 mV over the corners and ends.
+xloadp outp pref vdd nwell sg13_lv_pmos w=26u l=6u ng=13
+xloadn outn pref vdd nwell sg13_lv_pmos w=26u l=6u ng=13
 
-* cross-coupled pair, 1 uA
-* Its negative conductance (about 10 uS) cancels most of the pair's own gds, which is
-* near 9 uS at 13 uA in this kit at any length; without it the gain is near 27 dB.
-xcrossp outp outn cross vss sg13_lv_nmos w=2u l=2u ng=1
-xcrossn outn outp cross vss sg13_lv_nmos w=2u l=2u ng=1
-xcrosssink cross ibias vss vss sg13_lv_nmos w=8u l=2u ng=1
+* cross pair, degenerated
+* The plain pair and its loads give only 25 to 28 dB. The cross pair cancels about half
+* of the output conductance, and the rhigh between its sources (about 260 k) sets its
+* transconductance, so it stays linear over the y1 swing: the gain moves by under
+* 0.25 dB at 120 mV of y1 (ota1_swing). W/L = 4 keeps its own drain room at ff, 70 C.
+xcrossp outp outn crossp vss sg13_lv_nmos w=8u l=2u ng=1
+xcrossn outn outp crossn vss sg13_lv_nmos w=8u l=2u ng=1
+xdegen crossp crossn vss rhigh w=0.5u l=100u b=0
+
+* cross pair sinks, 3 uA each
+xsinkp crossp ibias vss vss sg13_lv_nmos w=24u l=2u ng=1
+xsinkn crossn ibias vss vss sg13_lv_nmos w=24u l=2u ng=1
 
 * wire loads
 xwtail tail vss cparasitic c=5f
 xwref pref vss cparasitic c=10f
 xwwell nwell vss cparasitic c=20f
+xwcrossp crossp vss cparasitic c=5f
+xwcrossn crossn vss cparasitic c=5f
 .ends ota1
