@@ -35,9 +35,11 @@ xmirrorbottom mirrorbase mirrorbase vss vss sg13_lv_nmos w=4u l=4u ng=1
 xstage1top stage1 mirror stage1low vss sg13_lv_nmos w=8u l=4u ng=1
 xstage1bottom stage1low mirrorbase vss vss sg13_lv_nmos w=4u l=4u ng=1
 
-* dominant pole, with a zero near 1.3 MHz for phase at the crossover
-xcomp stage1 zero cap_cmim w=28u l=28u
-xzero zero vss vss rhigh w=0.5u l=37u b=0
+* dominant pole, 3.5 pF with a zero near 1.3 MHz for phase at the crossover
+* With OTA2's larger loads on the well, 1.2 pF left 46 degrees at ss, 0 C,
+* 1.32 V. The zero resistor shrinks with the capacitor to keep the zero in place.
+xcomp stage1 zero cap_cmim w=48u l=48u
+xzero zero vss vss rhigh w=0.5u l=13u b=0
 
 * second stage, steering 2 uA between VDD and R
 * Short pair: its offset is divided by the first stage's gain, and a small
