@@ -55,10 +55,12 @@ core: $(LAYOUTS)
 
 # Transistor spectrum and its floor at one corner, outside CI: a -6.02 dBFS
 # tone over 64 + 4096 clocks, then the ideal discrete-time loop's figures.
-# The transistor run takes about 35 minutes at tt on one core.
+# The transistor run takes about 35 minutes at tt on one core. Each corner has
+# its own run folder, so corners can run side by side.
 spectrum: $(LAYOUTS)
 	@tclsh scripts/conditions.tcl $(LIMITS) "$(CORNER)" "$(VDD)" "$(TEMP)"
-	signoff sim $(CONFIG) spectrum spectrum_floor -j 2 --corner $(CORNER) --at vdd=$(VDD) --at temp=$(TEMP)
+	signoff sim $(CONFIG) spectrum spectrum_floor -j 2 --corner $(CORNER) --at vdd=$(VDD) --at temp=$(TEMP) \
+	    --out build/signoff/spectrum_$(CORNER)_$(VDD)_$(TEMP)
 	@echo "discrete-time reference, power mean over 64 tone phases:"
 	@tclsh scripts/spectrum.tcl reference -phases 64
 

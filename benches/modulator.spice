@@ -9,9 +9,13 @@
 * 1 pA a node.
 .options rshunt=1e12
 
-* input, 100 ohm a side
+* input, 100 ohm a side, with the pad and wire load of each pin
+* With only 20 fF on inp, 2 ps behind the source, long runs stopped with
+* "timestep too small" there once the zero resistors went in beside C1.
 Rinp inp_src inp 100
 Rinn inn_src inn 100
+Cpadp inp 0 1p
+Cpadn inn 0 1p
 
 * clock: 1 ns edges through 1 k into a two-inverter driver
 Vclk clk_src 0 pulse(0 {vdd} {tclk/2} 1n 1n {tclk/2-1n} {tclk})
