@@ -43,6 +43,15 @@ alter vdiff ac = 1
 ac dec 20 10 1G
 let a = (v(xint1.drivep) - v(xint1.driven))/(v(xint1.vgn) - v(xint1.vgp))
 wrdata otagain.txt a
+
+* The cross pair cancels about half the output conductance. Were the net conductance
+* negative, the bench would still settle and read a large gain, only of the wrong sign.
+let again = real(a)
+meas ac gain_real_100hz find again at=100
+if gain_real_100hz le 0
+  echo "gain_real_100hz <= 0"
+  quit 1
+end
 alter vdiff ac = 0
 
 * loop gain, voltage injection then current injection, both paths in opposite sense
