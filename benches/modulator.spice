@@ -4,10 +4,11 @@
 .include cells/integ2.spice
 .include cells/dialoop.spice
 
-* A 1 T shunt from every node to ground keeps ngspice from stopping with
-* "timestep too small" at a clock edge, which a few runs met; it adds about
-* 1 pA a node.
-.options rshunt=1e12
+* A 1 T shunt from every node to ground and a gmin of 10 pS keep ngspice
+* from stopping with "timestep too small" at a clock edge, which runs met at
+* nodes with a bench source on them (clk_a, clk_b, inp, ibias). Each adds
+* about 1 pA a node or junction.
+.options rshunt=1e12 gmin=1e-11
 
 * input, 100 ohm a side, with the pad and wire load of each pin
 * With only 20 fF on inp, 2 ps behind the source, long runs stopped with

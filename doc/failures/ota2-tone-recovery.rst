@@ -20,3 +20,9 @@ This is not fixed in OTA2. A narrower pair would buy about 20 mV at the
 cost of gain and of tail margin at ss, and OTA1's row would still miss.
 The fix belongs in the tone bench: a start state that pins the virtual
 grounds, and a check that no minimum falls in the first clocks.
+
+The tone bench now starts from a reset state that also pins the virtual
+grounds, reads its window 64 clocks in, and fails when a minimum falls in
+the first 4 clocks of that window. With the zero resistors beside C1
+(``integrator-feedthrough.rst``) the pairs keep 202 and 216 mV at ff with
+the comparator centred and 20 mV off either way.
