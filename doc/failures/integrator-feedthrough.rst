@@ -23,9 +23,9 @@ same term gives 59 dB and 33% transitions at a weight of 0.45.
 We put about 5 k of rppd (near 1/gm) in series with C1 on each side.
 Over-compensation is harmless in the behavioural loop (69.4 dB at a
 weight of -0.3) while under-compensation is not (65 dB at +0.2), so the
-resistor is sized for the lowest gm, at ff, 70 C. With it, a 320-clock
-tone run toggles on 55 to 64% of the clocks at tt, ss and ff and y1
-sits at its ideal rms. Because the zero no longer moves the loop, C1
+resistor is sized for the lowest gm, at ff, 70 C. With it and the final
+49 pF, a 320-clock tone run toggles on 62% of the clocks at tt and ff and
+66% at ss, and y1 sits at or a little under its ideal rms. Because the zero no longer moves the loop, C1
 could then go up to 49 pF a side, which cuts the y1 peak at ff to
 123 mV. Before the fix, the tone bench's case with 20 mV on a
 comparator input had left OTA2's pair only 57 mV of drain room at ff;
