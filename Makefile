@@ -21,7 +21,7 @@ MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magi
 LEAVES  := integ1_rc
 LAYOUTS := $(LEAVES:%=build/layout/%.gds)
 
-.PHONY: tran startup tone spectrum layout pictures blocks core sndr datasheet test unit pending signoff
+.PHONY: tran startup tone spectrum crossings layout pictures blocks core sndr datasheet test unit pending signoff
 
 # whole modulator at both DC inputs, one corner
 tran: $(LAYOUTS)
@@ -63,6 +63,25 @@ spectrum: $(LAYOUTS)
 	    --out build/signoff/spectrum_$(CORNER)_$(VDD)_$(TEMP)
 	@echo "discrete-time reference, power mean over 64 tone phases:"
 	@tclsh scripts/spectrum.tcl reference -phases 64
+
+# Each block's shortest bench at the crossings of the specification's ranges,
+# outside CI: slow and hot at both supplies, fast and hot or cold at low
+# supply, and the passives against the transistors. Each crossing has its
+# own run folder under build/crossings/.
+CROSSINGS  := ss_hot:ss:70:1.08,1.32 ff_hot_low:ff:70:1.08 ff_cold_low:ff:0:1.08 \
+              ss_bcs:ss_bcs:0,70:1.08 ff_wcs:ff_wcs:70:1.32
+BLOCK_BENCHES := ota1_ac ota1_swing ota2_ac cm_loop cm_op noise comparator dac
+
+crossings: $(LAYOUTS)
+	@mkdir -p build/crossings
+	@for crossing in $(CROSSINGS); do \
+	    set -- $$(echo $$crossing | tr : ' '); out=build/crossings/$$1; \
+	    at="--corner $$2 --at temp=$$3 --at vdd=$$4 -j 8"; \
+	    signoff sim benches/crossings.toml $(BLOCK_BENCHES) $$at --samples 0 --out $$out/blocks; \
+	    signoff sim benches/crossings.toml tran $$at --at vin_fs=0.5,-0.5 --out $$out/tran; \
+	    signoff sim benches/crossings.toml startup $$at --samples 0 --out $$out/startup; \
+	    signoff sim benches/crossings.toml tone $$at --at cmp_offset=-0.02,0,0.02 --out $$out/tone; \
+	done 2>&1 | tee build/crossings/crossings.log
 
 blocks sndr datasheet:
 	@echo "make $@: not built yet" >&2; exit 1

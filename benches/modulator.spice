@@ -18,6 +18,9 @@ Rinn inn_src inn 100
 Cpadp inp 0 1p
 Cpadn inn 0 1p
 
+* pad load of the bias pin, as on the input pins
+Cpadb ibias 0 1p
+
 * clock: 1 ns edges through 1 k into a two-inverter driver
 Vclk clk_src 0 pulse(0 {vdd} {tclk/2} 1n 1n {tclk/2-1n} {tclk})
 Rclk clk_src clk_a 1k
