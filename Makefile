@@ -18,7 +18,7 @@ PDK_ROOT   ?= /opt/pdk
 PYTHON_EXE ?= python3
 export PDK_ROOT
 MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-LEAVES  := integ1_rc
+LEAVES  := integ1_rc ota1
 LAYOUTS := $(LEAVES:%=build/layout/%.gds)
 
 .PHONY: tran startup tone spectrum layout pictures blocks core sndr datasheet test unit pending signoff
@@ -36,7 +36,7 @@ startup tone: $(LAYOUTS)
 # drawn leaves; the benches simulate what is extracted from them
 layout: $(LAYOUTS)
 
-build/layout/%.gds: layout/%.tcl layout/lib/draw.tcl layout/lib/gds.tcl
+build/layout/%.gds: layout/%.tcl $(wildcard layout/lib/*.tcl)
 	@mkdir -p build/layout/$*
 	@rm -f $@
 	cd build/layout/$* && LAYOUT_GDS=$(CURDIR)/$@ $(MAGIC) $(CURDIR)/$< </dev/null >magic.log 2>&1 \

@@ -27,7 +27,7 @@ let cm1_error_mv = 1000*abs((v(y1p) + v(y1n))/2 - vmid)
 let cm2_error_mv = 1000*abs((v(y2p) + v(y2n))/2 - vmid)
 let vg_error_mv = 1000*max(abs(v(xint1.vgp) - level1), abs(v(xint1.vgn) - level1))
 let well_drop_mv = 1000*(supply - v(xint1.well))
-let tail_margin_mv = 1000*(v(xint1.xota.tail) - @n.xint1.xota.xtail.nsg13_lv_nmos[vdss])
+let tail_margin_mv = 1000*(v(xint1.xota.tail) - @n.xtail1.nsg13_lv_nmos[vdss])
 let op_ok = (cm1_error_mv lt 30) and (cm2_error_mv lt 30) and (vg_error_mv lt 5) and (well_drop_mv gt 0)
 print cm1_error_mv cm2_error_mv vg_error_mv well_drop_mv tail_margin_mv op_ok
 if op_ok = 0

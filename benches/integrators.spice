@@ -75,6 +75,12 @@ xwy1n y1n vss cparasitic c=15f
 xwy2p y2p vss cparasitic c=15f
 xwy2n y2n vss cparasitic c=15f
 
+* Copy of OTA1's tail at the tail's own gate and drain voltages, measurement only.
+* The extracted OTA1 names its devices afresh, so the benches read VDSAT here.
+btail1g tail1g 0 v=v(iota1)
+btail1d tail1d 0 v=v(xint1.xota.tail)
+xtail1 tail1d tail1g 0 0 sg13_lv_nmos w=192u l=2u ng=24
+
 * DC paths across C1 and C2
 * The deck sets inductor1 and inductor2 before its include. The series source holds each
 * virtual ground at its own level, so no DC flows here.

@@ -36,6 +36,12 @@ Xdut vdd 0 inp inn clk ibias bit dialoop
 Xloadp bit_load bit vbench vbench sg13_lv_pmos w=1u l=0.13u
 Xloadn bit_load bit 0 0 sg13_lv_nmos w=0.5u l=0.13u
 
+* Copy of OTA1's tail at the tail's own gate and drain voltages, measurement only.
+* The extracted OTA1 names its devices afresh, so the benches read VDSAT here.
+Btail1g tail1g 0 v=v(xdut.iota1)
+Btail1d tail1d 0 v=v(xdut.xinteg1.xota.tail)
+Xtail1 tail1d tail1g 0 0 sg13_lv_nmos w=192u l=2u ng=24
+
 * output CM probes, measurement only
 Bcm1 cm1 0 v=(v(xdut.y1p)+v(xdut.y1n))/2
 Bcm2 cm2 0 v=(v(xdut.y2p)+v(xdut.y2n))/2

@@ -10,6 +10,15 @@ Input-referred noise of the first integrator, estimated from .noise
 .param inductor2=1
 .include benches/integrators.spice
 
+* copies of OTA1's pair at its own terminal voltages, measurement only
+bpairs pairs 0 v=v(xint1.xota.tail)
+bpairgp pairgp 0 v=v(xint1.vgn)
+bpairgn pairgn 0 v=v(xint1.vgp)
+bpairdp pairdp 0 v=v(xint1.driven)
+bpairdn pairdn 0 v=v(xint1.drivep)
+xpairp pairdp pairgp pairs 0 sg13_lv_nmos w=60u l=3u ng=6
+xpairn pairdn pairgn pairs 0 sg13_lv_nmos w=60u l=3u ng=6
+
 .control
 set wr_singlescale
 set wr_vecnames
@@ -32,8 +41,8 @@ let cm1_error_mv = 1000*abs((v(y1p) + v(y1n))/2 - vmid)
 let cm2_error_mv = 1000*abs((v(y2p) + v(y2n))/2 - vmid)
 let vg_error_mv = 1000*max(abs(v(xint1.vgp) - level1), abs(v(xint1.vgn) - level1))
 let well_drop_mv = 1000*(supply - v(xint1.well))
-let tail_margin_mv = 1000*(v(xint1.xota.tail) - @n.xint1.xota.xtail.nsg13_lv_nmos[vdss])
-let pair_mismatch_pct = 100*abs(@n.xint1.xota.xinp.nsg13_lv_nmos[ids]/@n.xint1.xota.xinn.nsg13_lv_nmos[ids] - 1)
+let tail_margin_mv = 1000*(v(xint1.xota.tail) - @n.xtail1.nsg13_lv_nmos[vdss])
+let pair_mismatch_pct = 100*abs(@n.xpairp.nsg13_lv_nmos[ids]/@n.xpairn.nsg13_lv_nmos[ids] - 1)
 let op_ok = (cm1_error_mv lt 30) and (vg_error_mv lt 5) and (well_drop_mv gt 0) and (pair_mismatch_pct lt 2)
 print cm1_error_mv cm2_error_mv vg_error_mv well_drop_mv tail_margin_mv pair_mismatch_pct op_ok
 if op_ok = 0

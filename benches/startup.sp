@@ -43,7 +43,7 @@ Berr2 err2 0 v=abs(v(cm2f)-{vdd/2})
 .options method=gear reltol=1e-4
 .save v(vdd) v(cm1) v(cm2) v(err1) v(err2) v(xdut.xinteg1.well) v(xdut.xinteg2.well)
 + v(xdut.xinteg1.xota.tail) v(xdut.xinteg2.xota.tail)
-+ @n.xdut.xinteg1.xota.xtail.nsg13_lv_nmos[vdss] @n.xdut.xinteg2.xota.xtail.nsg13_lv_nmos[vdss]
++ @n.xtail1.nsg13_lv_nmos[vdss] @n.xdut.xinteg2.xota.xtail.nsg13_lv_nmos[vdss]
 .tran 1n {tstop} 0 2n
 
 * CM figures over the last 20 clocks
@@ -59,7 +59,7 @@ Berr2 err2 0 v=abs(v(cm2f)-{vdd/2})
 .control
 set num_threads=1
 run
-let margin1 = v(xdut.xinteg1.xota.tail) - @n.xdut.xinteg1.xota.xtail.nsg13_lv_nmos[vdss]
+let margin1 = v(xdut.xinteg1.xota.tail) - @n.xtail1.nsg13_lv_nmos[vdss]
 let margin2 = v(xdut.xinteg2.xota.tail) - @n.xdut.xinteg2.xota.xtail.nsg13_lv_nmos[vdss]
 meas tran margin1_min min margin1 from=$&tsettle to=$&tstop
 meas tran margin2_min min margin2 from=$&tsettle to=$&tstop

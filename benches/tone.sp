@@ -40,7 +40,7 @@ Ibias ibias 0 2u
 + v(xdut.xinteg2.vgp)={vg2} v(xdut.xinteg2.vgn)={vg2}
 .save v(xdut.y1p) v(xdut.y1n) v(xdut.y2p) v(xdut.y2n)
 + v(xdut.xinteg1.xota.tail) v(xdut.xinteg2.xota.tail)
-+ @n.xdut.xinteg1.xota.xtail.nsg13_lv_nmos[vdss] @n.xdut.xinteg2.xota.xtail.nsg13_lv_nmos[vdss]
++ @n.xtail1.nsg13_lv_nmos[vdss] @n.xdut.xinteg2.xota.xtail.nsg13_lv_nmos[vdss]
 .tran 1n {tstop} 0 2n
 
 .control
@@ -53,7 +53,7 @@ run
 * pair drain room, tail margin and state swing over the window
 let pair1 = (v(xdut.y1p) + v(xdut.y1n) - abs(v(xdut.y1p) - v(xdut.y1n)))/2 - v(xdut.xinteg1.xota.tail)
 let pair2 = (v(xdut.y2p) + v(xdut.y2n) - abs(v(xdut.y2p) - v(xdut.y2n)))/2 - v(xdut.xinteg2.xota.tail)
-let margin1 = v(xdut.xinteg1.xota.tail) - @n.xdut.xinteg1.xota.xtail.nsg13_lv_nmos[vdss]
+let margin1 = v(xdut.xinteg1.xota.tail) - @n.xtail1.nsg13_lv_nmos[vdss]
 let margin2 = v(xdut.xinteg2.xota.tail) - @n.xdut.xinteg2.xota.xtail.nsg13_lv_nmos[vdss]
 let y1 = abs(v(xdut.y1p) - v(xdut.y1n))
 let y2 = abs(v(xdut.y2p) - v(xdut.y2n))

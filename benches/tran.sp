@@ -37,7 +37,7 @@ Ibias ibias 0 2u
 + v(xdut.y1p) v(xdut.y1n) v(xdut.y2p) v(xdut.y2n)
 + v(xdut.xinteg1.well) v(xdut.xinteg2.well)
 + v(xdut.xinteg1.xota.tail) v(xdut.xinteg2.xota.tail)
-+ @n.xdut.xinteg1.xota.xtail.nsg13_lv_nmos[vdss] @n.xdut.xinteg2.xota.xtail.nsg13_lv_nmos[vdss]
++ @n.xtail1.nsg13_lv_nmos[vdss] @n.xdut.xinteg2.xota.xtail.nsg13_lv_nmos[vdss]
 .tran 1n {tstop} 0 2n
 
 * supply power, bias current included
@@ -64,7 +64,7 @@ set wr_vecnames
 wrdata tran.txt v(clk) v(bit) v(inp_src) v(inn_src) v(xdut.dacp) v(xdut.dacn)
 
 * tail VDS - VDSAT and the smallest pair VDS over the window
-let margin1 = v(xdut.xinteg1.xota.tail) - @n.xdut.xinteg1.xota.xtail.nsg13_lv_nmos[vdss]
+let margin1 = v(xdut.xinteg1.xota.tail) - @n.xtail1.nsg13_lv_nmos[vdss]
 let margin2 = v(xdut.xinteg2.xota.tail) - @n.xdut.xinteg2.xota.xtail.nsg13_lv_nmos[vdss]
 let pair1 = (v(xdut.y1p) + v(xdut.y1n) - abs(v(xdut.y1p) - v(xdut.y1n)))/2 - v(xdut.xinteg1.xota.tail)
 let pair2 = (v(xdut.y2p) + v(xdut.y2n) - abs(v(xdut.y2p) - v(xdut.y2n)))/2 - v(xdut.xinteg2.xota.tail)

@@ -16,8 +16,8 @@ xrefsink pref ibias vss vss sg13_lv_nmos w=16u l=2u ng=2
 xref pref pref vdd vdd sg13_lv_pmos w=4u l=6u ng=2
 
 * current-source loads in the controlled well, 13 units of the reference finger
-* They carry the pair's and the cross pair's current (15 uA a side) short of balance,
-* so the well drops 60 to 130 mV over the corners and ends.
+* They carry the pair's and the cross pair's current (about 19 uA a side) short of
+* balance, so the well drops 60 to 145 mV over the corners and ends.
 xloadp outp pref vdd nwell sg13_lv_pmos w=26u l=6u ng=13
 xloadn outn pref vdd nwell sg13_lv_pmos w=26u l=6u ng=13
 
@@ -30,14 +30,21 @@ xcrossp outp outn crossp vss sg13_lv_nmos w=8u l=2u ng=1
 xcrossn outn outp crossn vss sg13_lv_nmos w=8u l=2u ng=1
 xdegen crossp crossn vss rhigh w=0.5u l=100u b=0
 
-* cross pair sinks, 3 uA each
-xsinkp crossp ibias vss vss sg13_lv_nmos w=24u l=2u ng=1
-xsinkn crossn ibias vss vss sg13_lv_nmos w=24u l=2u ng=1
+* cross pair sinks, six diode fingers each (about 6.5 uA)
+* A single 24 um finger, as first drawn, carried 5.3 diode fingers' current, because
+* this kit's nMOS conducts more per um the wider its finger. Unit fingers hold the
+* ratio, and six of them keep the well drop close to what it was.
+xsinkp crossp ibias vss vss sg13_lv_nmos w=48u l=2u ng=6
+xsinkn crossn ibias vss vss sg13_lv_nmos w=48u l=2u ng=6
 
-* wire loads
-xwtail tail vss cparasitic c=5f
-xwref pref vss cparasitic c=10f
-xwwell nwell vss cparasitic c=20f
-xwcrossp crossp vss cparasitic c=5f
-xwcrossn crossn vss cparasitic c=5f
+* Dummies at the ends of the rows that end on a drain, off and with both
+* diffusions on that drain. The layout's other dummies are tied to one net.
+xdummyinp outn vss outn vss sg13_lv_nmos w=20u l=3u ng=2
+xdummyinn outp vss outp vss sg13_lv_nmos w=20u l=3u ng=2
+xdummyloadp outp vdd outp nwell sg13_lv_pmos w=2u l=6u ng=1
+xdummyloadn outn vdd outn nwell sg13_lv_pmos w=2u l=6u ng=1
+xdummycrossp outp vss outp vss sg13_lv_nmos w=8u l=2u ng=1
+xdummycrossn outn vss outn vss sg13_lv_nmos w=8u l=2u ng=1
+xdummysinkp crossp vss crossp vss sg13_lv_nmos w=16u l=2u ng=2
+xdummysinkn crossn vss crossn vss sg13_lv_nmos w=16u l=2u ng=2
 .ends ota1
