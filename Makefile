@@ -43,14 +43,17 @@ build/layout/%.gds: layout/%.tcl $(wildcard layout/lib/*.tcl)
 	    || { tail -n 20 magic.log >&2; exit 1; }
 	@test -s $@
 
+# integ1 reads the leaves' GDS as they are
+build/layout/integ1.gds: $(LAYOUTS) build/layout/cmfb1.gds
+
 # pictures of the leaves for the documents
-pictures: $(LEAVES:%=doc/layout/%.png)
+pictures: $(LEAVES:%=doc/layout/%.png) doc/layout/integ1.png
 
 doc/layout/%.png: build/layout/%.gds layout/picture.py
 	$(PYTHON_EXE) layout/picture.py $< $@
 
 # the drawn core, then its DRC, LVS and extracted rows
-core: $(LAYOUTS)
+core: $(LAYOUTS) build/layout/integ1.gds
 	signoff run signoff/core.toml
 
 # Transistor spectrum and its floor at one corner, outside CI: a -6.02 dBFS
@@ -77,7 +80,7 @@ pending:
 	@echo "signoff/pending:"; grep -v '^#' signoff/pending
 
 # every configuration in signoff/, each whole
-signoff: $(LAYOUTS)
+signoff: $(LAYOUTS) build/layout/integ1.gds
 	@status=0; for config in $(filter-out %.limits.toml signoff/dev_%,$(wildcard signoff/*.toml)); do \
 	    signoff run $$config || status=1; \
 	done; exit $$status

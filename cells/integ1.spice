@@ -5,5 +5,4 @@
 xota vgn vgp outp outn well ibota vdd vss ota1
 xcm outp outn well ibcm vdd vss cmfb1
 xrc vinp vinn dacp dacn outp outn vgp vgn vss integ1_rc
-xwwell well vss cparasitic c=10f
 .ends integ1

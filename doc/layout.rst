@@ -4,8 +4,9 @@ Layout
 The core is integ1, drawn as three leaves that integ1 places and wires: ota1,
 cmfb1 and integ1_rc. The loop-gain probes of the benches break the loop
 between the OTA and its feedback network, so that break must stay a port of
-a leaf. integ1_rc, the passive part, is drawn. ota1 and cmfb1 are not drawn
-yet, and neither is integ1.
+a leaf. integ1_rc (the passive part) and ota1 are drawn, cmfb1 has its own
+script in ``layout/cmfb1.tcl``, and ``layout/integ1.tcl`` reads the three
+GDS files as cells and wires them.
 
 Each leaf is a short Magic Tcl script in ``layout/`` that draws from the
 kit's own device generators and wires them with explicit paths. The shared
@@ -14,7 +15,7 @@ same Magic command in the ``Makefile``::
 
     make layout      # build/layout/CELL.gds for every drawn leaf
     make pictures    # doc/layout/CELL.png from those GDS files
-    make core        # the leaves, then signoff run signoff/core.toml
+    make core        # the leaves and integ1, then signoff run signoff/core.toml
 
 A drawn leaf gets a ``[[cell]]`` entry with its layout in
 ``signoff/dialoop.toml``, and its schematic loses its estimated wire loads.
@@ -70,6 +71,95 @@ vss    Metal1   substrate ring around the resistor row
 The Rdac chains are crossed in the layout exactly as in the schematic (dacn
 feeds vgp). A copy with them uncrossed was tried and LVS refused it.
 
+ota1
+----
+
+.. image:: layout/ota1.png
+
+OTA1 is five rows of fingers from the kit's FET generators, one generator
+call a row, with every finger wired on its own. ``layout/lib/fetrow.tcl``
+draws a row from two lists, the net of each source/drain strip from the left
+and the net of each gate, and takes each gate up to a Metal2 track above the
+row and each strip down to a track below it, or to the Metal1 rail beyond
+the tracks when the net is the rail's. Rows side by side share one grid of
+tracks, and Metal3 risers join a net's tracks from row to row. Nothing is
+routed automatically: the lists in ``layout/ota1.tcl`` are the layout.
+
+From the top:
+
+- The loads, 13 fingers of 2 um by 6 um a side in two rows. Along each row
+  the sides alternate in pairs of fingers around a shared drain (A B B A A
+  ...), and the second row swaps the sides, so that each side has one row
+  end in each row. Both rows sit in one n-well with its own tap strip on
+  top, which is the ``nwell`` port.
+- The load reference, two fingers of the same size beside the lower load
+  row, in a well of its own 3 um away, tapped to vdd.
+- The input pair, 6 + 6 fingers of 10 um by 3 um in one row, A B B A A B,
+  two dummies, B A A B B A, with a dummy at each end (A is xinp, whose drain
+  is outn). Both devices have their centroid on the row's centre, and each
+  output carries two dummies. To its right, after the risers, the sinks
+  (6 + 6 unit fingers of 8 um by 2 um) in the same pattern, then the cross
+  pair, one finger a side, both the same way round.
+- The bias row of unit fingers under the pair: the diode, the 24 tail
+  fingers and the two of the reference sink. Every mirror from the diode is
+  a count of this one finger, which matters in this kit
+  (``doc/failures/sink-finger-width.rst``).
+- The degeneration, 100 um of rhigh as ten 10 um units in series under the
+  sinks, on their gate pitch. Its ends rise on Metal3 to the crossp and
+  crossn tracks, which run on to the cross pair's sources.
+
+Substrate tap strips run above, between and below the nMOS rows, and they
+are the vss rails. A dummy next to a supply or to the diode has all three
+terminals on that net and drops out of LVS. A row that ends on a drain has
+off dummies with both strips on that drain, and the schematic lists them
+(``doc/failures/lvs-drain-dummies.rst``).
+
+=====  =======  ===================================================
+Port   Layer    Place
+=====  =======  ===================================================
+inp    Metal2   pair's gate track, left end
+inn    Metal2   pair's gate track, left end
+outp   Metal3   riser between the pair and the sinks
+outn   Metal3   riser between the pair and the sinks
+nwell  Metal1   tap strip on top of the load well, left end
+ibias  Metal3   riser between the pair and the sinks
+vdd    Metal1   rail above the upper load row, left end
+vss    Metal1   tap strip under the bias row, left end
+=====  =======  ===================================================
+
+integ1
+------
+
+.. image:: layout/integ1.png
+
+ota1 sits under integ1_rc with its inn and inp tracks right under integ1_rc's
+vgp and vgn pins, so the virtual grounds drop straight down on Metal3, about
+35 um each. cmfb1 sits to the right of ota1, upside down, so that its ports
+face the channel between the two and integ1_rc. The channel holds five
+Metal4 lines, outn, vdd, outp, vss and nwell from the top, with vdd between
+the two outputs. outp comes down from integ1_rc's riser left of the plates,
+outn from its bus under the plates, tapped where both paths from ota1 are
+where the horizontal runs from ota1's two risers are equal (38 um). The vss
+of the three leaves meet on Metal1 down the left of ota1 and on the vss line.
+The script finds the leaves' ports from the labels in their GDS. The few
+numbers it keeps of integ1_rc (where its output riser and bus end, and its
+ring) and of ota1 (where its top strips are tapped) are at its top.
+
+=====  =======  ===================================================
+Port   Layer    Place
+=====  =======  ===================================================
+vinp   Metal2   integ1_rc's outer track above its row, left end
+vinn   Metal2   integ1_rc's outer track above its row, left end
+dacp   Metal2   integ1_rc's outer track below its row, left end
+dacn   Metal2   integ1_rc's outer track below its row, left end
+outp   Metal4   channel line, under integ1_rc's outp riser
+outn   Metal4   channel line, under the tap of integ1_rc's outn bus
+ibota  Metal3   ota1's ibias riser, below ota1
+ibcm   Metal3   cmfb1's ibias port, in the channel
+vdd    Metal4   channel line, over ota1
+vss    Metal1   the run from integ1_rc's ring to ota1's bottom rail
+=====  =======  ===================================================
+
 Results
 -------
 
@@ -115,6 +205,26 @@ vgp-vgn to 26 fF and outp-outn to 27 fF and gave 33.7 MHz at tt instead of
 32.4 MHz, for 5% more area. We kept the compact array because OTA1's GBW has
 a wide margin.
 
+ota1 went through ``signoff run signoff/dev_ota1.toml --only drc,lvs,pex``
+in the same way, and integ1 through ``make core``:
+
+==========================  ==========================  ===========================
+Check                       ota1                        integ1
+==========================  ==========================  ===========================
+KLayout DRC, kit deck       no violation                no violation
+LVS, Magic and netgen       19 devices, 8 ports match   74 devices, 10 ports match
+Area                        6156 um2 (130.6 x 47.1 um)  200360 um2 (568.3 x 352.6 um)
+Wiring capacitance          448 fF (ota1.wiring_fF)     3512 fF (integ1.wiring_fF)
+==========================  ==========================  ===========================
+
+integ1's area is set by integ1_rc's width and cmfb1's height under it; the
+space right of cmfb1 is empty. integ1's wiring holds 558 fF on outp and 541
+fF on outn, against 428 and 424 fF in integ1_rc alone and 68 and 71 fF in
+ota1 alone, so cmfb1 and the routes between the leaves add 62 and 46 fF. The
+outputs couple to each other by 88 fF (48 fF inside integ1_rc, 31 fF inside
+ota1). The benches of ``signoff/dialoop.toml`` simulate the leaves, not this
+level, so they do not see these routes.
+
 Benches on the extracted integ1_rc
 ----------------------------------
 
@@ -136,11 +246,97 @@ The run's summary line lists one block fewer as schematic once the
 netlist of integ1_rc (devices named X0, X1 and so on, with its wiring
 capacitors). The CM loop's phase margin moved by less than 0.1 degree.
 
+Benches on the extracted ota1
+-----------------------------
+
+``signoff sim signoff/dialoop.toml ota1_ac ota2_ac cm_loop noise ota1_swing
+--corner tt,ss,ff -j 2``, three times: the schematic before ota1 was drawn
+(sinks of one 24 um finger, estimated wire loads), the schematic as drawn
+(sinks of six unit fingers, dummies, no wire loads), both without ota1's
+``[[cell]]`` entry, and the extracted ota1 with it. integ1_rc is extracted
+in all three runs and the other blocks are schematic. Each figure is the
+worst over the corners and the row's supply and temperature ends.
+
+=====================  ============  ============  =========  ========  ==========  ==================
+Figure                 Schematic,    Schematic,    Extracted  Limit     Margin      Where (extracted)
+                       before        as drawn
+=====================  ============  ============  =========  ========  ==========  ==================
+OTA1 gain (dB)         32.01         33.30         33.20      >= 30     3.20 dB     ff, 70 C, 1.32 V
+OTA1 GBW (MHz)         17.74         17.47         16.23      >= 13     3.23 (25%)  ss, 70 C, 1.08 V
+OTA1 PM (deg)          69.03         68.81         68.67      >= 55     13.7 deg    ss, 0 C, 1.32 V
+OTA1 compression (dB)  0.740         0.833         0.818      <= 1      0.18 (18%)  ff, 70 C, 1.32 V
+Noise (uVrms)          22.18         21.86         21.86      <= 25     3.14 (13%)  ss, 70 C, 1.08 V
+CM loop 1 gain         860           1276          1276       >= 30     x 42        ff, 70 C, 1.08 V
+CM loop 1 PM (deg)     70.5          67.8          59.2       >= 45     14.2 deg    ff, 0 C, 1.32 V
+CM loop 2 PM (deg)     77.6          77.5          77.4       >= 45     32.4 deg    ss, 0 C, 1.32 V
+OTA1 well limit (mV)   290.8         290.8         290.8      <= 350    59 (17%)    ss, 70 C, 1.32 V
+OTA2 gain (dB)         33.90         33.90         33.90      >= 30     3.90 dB     ss, 70 C, 1.32 V
+OTA2 PM (deg)          86.37         86.37         86.37      >= 45     41.4 deg    ff, 0 C, 1.32 V
+=====================  ============  ============  =========  ========  ==========  ==================
+
+The gain and the compression moved with the sinks, not with the layout. Six
+unit fingers carry about 6.5 uA against 5.8 uA in the single finger, so the
+cross pair cancels a little more of the output conductance, and its swing
+compresses a little sooner. The well drop now spans 63 to 142 mV over the
+corners and ends (60 to 123 mV before). The extraction takes 7% off the GBW,
+all of it from ota1's 448 fF of wiring (16.23 MHz with it, 17.46 MHz with the
+same netlist and no wiring capacitors, at ss, 70 C, 1.08 V). The largest
+shares sit on ibias (94 fF), between the well and the loads' gate line (56
+fF), on each input (34 fF) and between the outputs (31 fF). The CM loop's
+phase margin at ff, 0 C, 1.32 V fell from 68.0 to 59.2 degrees. 2.7 degrees
+come from the wiring and 4.0 from junction areas that Magic gives to the
+shorted dummies (``doc/failures/magic-dummy-junctions.rst``). The well's own
+junction to the substrate, about 100 fF from its area, is in neither netlist,
+because Magic extracts no well capacitance; 100 fF more on the well costs
+1.2 degrees.
+
+ota1_ac, cm_loop and noise read the tail's VDSAT and the pair's currents
+from sensing copies in the fixture, because the extracted netlist has no
+devices by the schematic's names (``doc/failures/extracted-device-probes.rst``).
+
+The core row
+------------
+
+``make core`` builds the leaves and integ1 and runs ``signoff run
+signoff/core.toml``: the kit's KLayout DRC, Magic extraction (capacitance
+only) and netgen LVS on integ1, and the row ota1_gain on the extracted
+integ1. Its bench, ``benches/integ1_ac.sp``, holds integ1 alone. Its outputs
+drive the kit's resistors of the real loads: R2 (500 k of rppd a side) into a
+source at integ2's virtual-ground level, and the sum path, Rsum1 (400 k of
+rhigh) into a node that Rsum2 (233 k) holds to y2 at mid-supply and Rpus
+(233 k) pulls up, with the comparator's input gate on it. The input is at
++FS through 100 ohm against the DAC held high through 500 ohm, so the pair
+is balanced, and a 1 GH inductor with a series source across each C1 sets
+the operating point. The run stops unless both outputs are within 30 mV of
+mid-supply, both virtual grounds within 5 mV of their level and the well
+below VDD. The gain is OTA1's differential output over its own differential
+input (integ1's nets vgp and vgn), averaged from 100 Hz to 1 kHz.
+
+On the extracted integ1 (``make core``), in dB, worst 33.14 dB at ff, 70 C,
+1.32 V against at least 30:
+
+======  ===============  ===============  ===============  ===============
+Corner  0 C, 1.08 V      0 C, 1.32 V      70 C, 1.08 V     70 C, 1.32 V
+======  ===============  ===============  ===============  ===============
+tt      35.55            35.18            33.52            33.25
+ss      35.97            35.65            33.90            33.63
+ff      35.37            34.99            33.38            33.14
+======  ===============  ===============  ===============  ===============
+
+The same bench on integ1's schematic (``signoff sim signoff/core.toml
+integ1_ac --corner tt,ss,ff --schematic``) gives 33.24 dB at the same end.
+
+The planted layout fault, ``tests/faults/ota1_pair_drains.patch``, swaps two
+drain strips of the input pair in ``layout/ota1.tcl``. In the fault run of
+``signoff run signoff/core.toml`` the copy rebuilds integ1 and LVS refuses it
+(26 nMOS in the layout against 24 in the schematic, and vgp, vgn and the
+tail unmatched).
+
 Transistors
 -----------
 
-ota1 and cmfb1 will use the FET generators in the same way. A trial cell
-outside the project passed the kit's DRC and LVS through signoff: one
+A trial cell outside the project first took the FET generators through the
+kit's DRC and LVS in signoff: one
 sg13_lv_nmos, one sg13_lv_pmos in a well of its own whose tap goes to a
 port, and one sg13_lv_pmos in a well at vdd, each with two fingers of
 2 um by 1 um. What worked:
@@ -162,6 +358,11 @@ port, and one sg13_lv_pmos in a well at vdd, each with two fingers of
 - The generator's guard ring (``guard 1``) leaves no room inside it: gates
   and drains can only leave on Metal2, and the 0.16 um gate contact stripe
   needs extra Metal1 under a Via1.
+- ota1's rows use the same call with ``nf`` fingers and the gate contacts
+  left apart, so that ``layout/lib/fetrow.tcl`` can give every gate and
+  every strip its own net. The contacts repeat every l + 0.38 um, and the
+  drawn extent reaches 0.18 um below the diffusion, 0.37 um above it and,
+  for a pMOS, 0.31 um beside it (the well).
 
 Traps of the kit's generators
 -----------------------------
@@ -179,3 +380,13 @@ The notes in ``doc/failures/`` give the details. In short:
   with 1 on any error.
 - Stacked vias need their own Metal3 to Metal5 pads, because Magic's contact
   areas carry only the minimum enclosure on each side.
+- In weak inversion the kit's nMOS carries more current per um the wider
+  its finger (0.136 uA/um at 8 um, 0.26 uA/um at 24 um), so a mirror ratio
+  holds only as a count of equal fingers.
+- LVS drops a dummy only when its gate, source and drain share one net.
+  Off dummies that share a drain are devices, and the schematic lists them.
+- The extracted netlist names its devices X0, X1 and so on, so a bench
+  reads a device quantity (@n...[vdss]) from a copy held at the device's
+  terminal voltages.
+- Magic gives one shorted dummy on a net the whole diffusion of that net as
+  its source area, and extracts no capacitance of a well to the substrate.

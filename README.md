@@ -23,7 +23,7 @@ The loop is a CIFF chain of two active-RC integrators (rppd resistors, cap_cmim 
 
 ## Results
 
-All figures below are simulated with ngspice through `signoff`. The blocks are schematics (transistors with junction areas and estimated wire loads), except integ1_rc, the resistors and C1 around OTA1, which is drawn and simulated as extracted from its layout. None is from the model yet.
+All figures below are simulated with ngspice through `signoff`. The blocks are schematics (transistors with junction areas and estimated wire loads), except integ1_rc (the resistors and C1 around OTA1) and OTA1 itself, which are drawn and simulated as extracted from their layouts. None is from the model yet.
 
 Each figure is the worst over the corners and conditions that its row names, from `signoff run signoff/dialoop.toml` as `make test` runs it (benches `tran`, `startup`, `ota1_ac`, `ota2_ac`, `cm_loop`, `noise` and `tone`). The corners are tt (1.2 V, 27 C), ss (1.08 V, 0 C, resistors and capacitors wcs) and ff (1.32 V, 70 C, bcs), and the rows add the supply and temperature ends where the specification asks for them. Mismatch rows use 20 fixed-seed samples at tt.
 
@@ -49,11 +49,11 @@ The tran, startup and tone rows are from the whole run made before integ1_rc was
 | SNDR at a -6.02 dBFS tone, one 4096-clock record (no row) | | 58.9 dB (HD3 -63.4 dBc) | tt | spectrum, `make spectrum` | schematic |
 | SNDR, DR, SFDR, model agreement | | not built yet | | | model |
 
-The noise figure is an estimate from .noise of the integrator with the DAC static, because ngspice has no periodic noise analysis. On the schematic integ1_rc, OTA1's GBW was 35.1 MHz and its phase margin 86.8 deg. The extracted wiring loads OTA1 more than the schematic's estimate did (50 fF between the virtual grounds, 31 fF between the outputs and about 20 fF more on each virtual ground), which takes 12 to 16% off the GBW at every corner (`doc/layout.rst`). OTA1's phase margin rose by about 2 deg, and its gain and the noise moved by less than 0.1%. OTA1, cmfb1 and the level above them are not drawn yet. A tran run at tt on the extracted integ1_rc (`make tran CORNER=tt`) gave a ones-density error of 0.073 %FS at +0.5 FS and 0.036 %FS at -0.5 FS, and 81.7 uW.
+The noise figure is an estimate from .noise of the integrator with the DAC static, because ngspice has no periodic noise analysis. On the schematic integ1_rc, OTA1's GBW was 35.1 MHz and its phase margin 86.8 deg. The extracted wiring loads OTA1 more than the schematic's estimate did (50 fF between the virtual grounds, 31 fF between the outputs and about 20 fF more on each virtual ground), which takes 12 to 16% off the GBW at every corner (`doc/layout.rst`). OTA1's phase margin rose by about 2 deg, and its gain and the noise moved by less than 0.1%. A tran run at tt on the extracted integ1_rc (`make tran CORNER=tt`) gave a ones-density error of 0.073 %FS at +0.5 FS and 0.036 %FS at -0.5 FS, and 81.7 uW.
 
 The bench clock's input node clk_a carries a 0.5 pF pad load since the runs above. At tt it moved the density error at +0.5 FS from 0.12 to 0.06 %FS and left -0.5 FS at 0.12 %FS (`make tran CORNER=tt`); the ss and ff figures predate it.
 
-The noise figure is an estimate from .noise of the integrator with the DAC static, because ngspice has no periodic noise analysis. The extracted layout of the first integrator is not drawn yet, so no figure is from an extracted netlist.
+Since the table, OTA1 is drawn (its sinks are now six unit fingers of the bias diode) and simulated as extracted. On the extracted OTA1 and integ1_rc, `signoff sim signoff/dialoop.toml ota1_ac ota2_ac cm_loop noise ota1_swing --corner tt,ss,ff -j 2` gives an OTA1 gain of 33.20 dB (ff, 70 C, 1.32 V), a GBW of 16.23 MHz (ss, 70 C, 1.08 V), a phase margin of 68.7 deg, 21.86 uVrms of noise, a compression of 0.82 dB and a CM loop phase margin of 59.2 deg (ff, 0 C, 1.32 V); `doc/layout.rst` compares them with the schematic. The drawn first integrator, integ1, is checked by `make core`, whose row holds OTA1's gain on the extracted integ1 at 33.14 dB at worst.
 
 The single-thread CPU time of one 288-clock transient at tt is 2 min 36 s (`time signoff sim signoff/dialoop.toml tran --corner tt --at vin_fs=0.5`, post script included), against the 4 minutes that the plan allows. The start-up run takes about 1 minute.
 
@@ -80,9 +80,9 @@ make tran CORNER=tt VDD=1.2 TEMP=27    # whole modulator at +/- half scale
 make test                              # tcltest cases, then signoff run
 ```
 
-`make tran` accepts the corners tt, ss and ff, VDD from 1.08 to 1.32 V and TEMP from 0 to 70 C, and refuses anything else. `make startup` runs the power-up bench at one corner. `make layout` draws the leaf layouts into `build/layout/` (only integ1_rc so far), and every target that simulates builds them first. `make core` draws them and then runs `signoff run signoff/core.toml`, which still names integ1, not drawn yet. The targets `blocks`, `sndr` and `datasheet` are not built yet and say so.
+`make tran` accepts the corners tt, ss and ff, VDD from 1.08 to 1.32 V and TEMP from 0 to 70 C, and refuses anything else. `make startup` runs the power-up bench at one corner. `make layout` draws the leaf layouts into `build/layout/`, and every target that simulates builds them first. `make core` draws them and integ1 above them and then runs `signoff run signoff/core.toml`. The targets `blocks`, `sndr` and `datasheet` are not built yet and say so.
 
-`make tran` accepts the corners tt, ss and ff, VDD from 1.08 to 1.32 V and TEMP from 0 to 70 C, and refuses anything else. `make startup` runs the power-up bench at one corner. `make spectrum CORNER=tt` runs, outside CI, the whole modulator on transistors with a -6.02 dBFS tone over 64 + 4096 clocks beside an ideal loop of the same values under the same settings, and prints SNDR, SNR, HD2, HD3, SFDR and density of both and of the ideal discrete-time loop; `doc/spectrum.rst` has the method, the transient's floor and the figures. The targets `blocks`, `core`, `sndr` and `datasheet` are not built yet and say so.
+`make tran` accepts the corners tt, ss and ff, VDD from 1.08 to 1.32 V and TEMP from 0 to 70 C, and refuses anything else. `make startup` runs the power-up bench at one corner. `make spectrum CORNER=tt` runs, outside CI, the whole modulator on transistors with a -6.02 dBFS tone over 64 + 4096 clocks beside an ideal loop of the same values under the same settings, and prints SNDR, SNR, HD2, HD3, SFDR and density of both and of the ideal discrete-time loop; `doc/spectrum.rst` has the method, the transient's floor and the figures. The targets `blocks`, `sndr` and `datasheet` are not built yet and say so.
 
 ## Layout of the repository
 
