@@ -18,7 +18,7 @@ PDK_ROOT   ?= /opt/pdk
 PYTHON_EXE ?= python3
 export PDK_ROOT
 MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-LEAVES  := integ1_rc
+LEAVES  := integ1_rc ota1
 LAYOUTS := $(LEAVES:%=build/layout/%.gds)
 
 .PHONY: tran startup tone spectrum crossings layout pictures blocks core sndr datasheet test unit pending signoff
@@ -36,21 +36,24 @@ startup tone: $(LAYOUTS)
 # drawn leaves; the benches simulate what is extracted from them
 layout: $(LAYOUTS)
 
-build/layout/%.gds: layout/%.tcl layout/lib/draw.tcl layout/lib/gds.tcl
+build/layout/%.gds: layout/%.tcl $(wildcard layout/lib/*.tcl)
 	@mkdir -p build/layout/$*
 	@rm -f $@
 	cd build/layout/$* && LAYOUT_GDS=$(CURDIR)/$@ $(MAGIC) $(CURDIR)/$< </dev/null >magic.log 2>&1 \
 	    || { tail -n 20 magic.log >&2; exit 1; }
 	@test -s $@
 
+# integ1 reads the leaves' GDS as they are
+build/layout/integ1.gds: $(LAYOUTS) build/layout/cmfb1.gds
+
 # pictures of the leaves for the documents
-pictures: $(LEAVES:%=doc/layout/%.png)
+pictures: $(LEAVES:%=doc/layout/%.png) doc/layout/integ1.png
 
 doc/layout/%.png: build/layout/%.gds layout/picture.py
 	$(PYTHON_EXE) layout/picture.py $< $@
 
 # the drawn core, then its DRC, LVS and extracted rows
-core: $(LAYOUTS)
+core: $(LAYOUTS) build/layout/integ1.gds
 	signoff run signoff/core.toml
 
 # Transistor spectrum and its floor at one corner, outside CI: a -6.02 dBFS
@@ -96,7 +99,7 @@ pending:
 	@echo "signoff/pending:"; grep -v '^#' signoff/pending
 
 # every configuration in signoff/, each whole
-signoff: $(LAYOUTS)
+signoff: $(LAYOUTS) build/layout/integ1.gds
 	@status=0; for config in $(filter-out %.limits.toml signoff/dev_%,$(wildcard signoff/*.toml)); do \
 	    signoff run $$config || status=1; \
 	done; exit $$status
