@@ -18,7 +18,7 @@ PDK_ROOT   ?= /opt/pdk
 PYTHON_EXE ?= python3
 export PDK_ROOT
 MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-LEAVES  := integ1_rc
+LEAVES  := integ1_rc cmfb1
 LAYOUTS := $(LEAVES:%=build/layout/%.gds)
 
 .PHONY: tran startup tone spectrum layout pictures blocks core sndr datasheet test unit pending signoff
@@ -43,11 +43,14 @@ build/layout/%.gds: layout/%.tcl layout/lib/draw.tcl layout/lib/gds.tcl
 	    || { tail -n 20 magic.log >&2; exit 1; }
 	@test -s $@
 
-# pictures of the leaves for the documents
+# pictures of the leaves for the documents, 1000 x 520 pixels unless the
+# leaf has its own size
 pictures: $(LEAVES:%=doc/layout/%.png)
 
+PICTURE_cmfb1 := 560 600
+
 doc/layout/%.png: build/layout/%.gds layout/picture.py
-	$(PYTHON_EXE) layout/picture.py $< $@
+	$(PYTHON_EXE) layout/picture.py $< $@ $(PICTURE_$*)
 
 # the drawn core, then its DRC, LVS and extracted rows
 core: $(LAYOUTS)

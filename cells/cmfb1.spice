@@ -50,11 +50,4 @@ xwellside nwell stage1 tail2 vss sg13_lv_nmos w=16u l=1u ng=2
 * the corners; the tail runs about 25% above 4 uA when the pair is fully steered.
 xrwell vdd nwell vss rppd w=1u l=198u b=0
 
-* wire loads
-xwsense sense vss cparasitic c=10f
-xwref ref vss cparasitic c=10f
-xwstage1 stage1 vss cparasitic c=5f
-xwmirror mirror vss cparasitic c=5f
-xwtail2 tail2 vss cparasitic c=5f
-xwwell nwell vss cparasitic c=20f
 .ends cmfb1

@@ -1,6 +1,6 @@
 """Render a leaf layout to a PNG for the documents.
 
-Usage: $PYTHON_EXE layout/picture.py build/layout/integ1_rc.gds doc/layout/integ1_rc.png
+Usage: $PYTHON_EXE layout/picture.py build/layout/integ1_rc.gds doc/layout/integ1_rc.png [WIDTH HEIGHT]
 """
 import os
 import struct
@@ -15,6 +15,7 @@ HEIGHT = 520
 
 # layer, datatype, colour and stipple; KLayout draws the first on top
 LAYERS = [
+    (31, 0, 0xD8E8D0, 1),   # NWell
     (1, 0, 0x2E8B57, 0),    # Activ
     (5, 0, 0xD22D2D, 0),    # GatPoly
     (128, 0, 0xE06060, 0),  # PolyRes, the rppd bodies
@@ -41,7 +42,7 @@ def tag(path, generator):
         handle.write(data[:end_of_header] + chunk + data[end_of_header:])
 
 
-def main(gds, png):
+def main(gds, png, width=WIDTH, height=HEIGHT):
     view = lay.LayoutView()
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
@@ -57,9 +58,9 @@ def main(gds, png):
         props.width = 1
         view.insert_layer(view.end_layers(), props)
     view.zoom_fit()
-    view.save_image_with_options(png, WIDTH, HEIGHT, 1, 2, 0, db.DBox(), False)
+    view.save_image_with_options(png, width, height, 1, 2, 0, db.DBox(), False)
     tag(png, "layout/picture.py from " + os.path.basename(gds))
 
 
 if __name__ == "__main__":
-    main(sys.argv[1], sys.argv[2])
+    main(sys.argv[1], sys.argv[2], *[int(value) for value in sys.argv[3:5]])

@@ -83,6 +83,29 @@ proc draw::place {cell name x y} {
     select clear
 }
 
+# An instance of cell with its own origin on x y, for FET fingers whose
+# contacts are placed from the generator's coordinates
+proc draw::place_origin {cell name x y} {
+    box values 0 0 0 0
+    getcell $cell child 0 0 parent [draw::snap $x]um [draw::snap $y]um
+    identify $name
+    select clear
+}
+
+# Pads of every metal from one layer to another, with the contact areas
+# between them, centred on x y
+proc draw::stack {x y from to pad cut} {
+    set metals {m1 m2 m3 m4 m5 m6}
+    set first [lsearch $metals $from]
+    set last [lsearch $metals $to]
+    for {set index $first} {$index <= $last} {incr index} {
+        draw::via [lindex $metals $index] $x $y $pad
+    }
+    for {set index $first} {$index < $last} {incr index} {
+        draw::via via[expr {$index + 1}] $x $y $cut
+    }
+}
+
 # Magic's own rules, for the log only; the kit's KLayout deck judges
 proc draw::magic_drc {} {
     select top cell
