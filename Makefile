@@ -18,7 +18,7 @@ PDK_ROOT   ?= /opt/pdk
 PYTHON_EXE ?= python3
 export PDK_ROOT
 MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-LEAVES  := integ1_rc ota1
+LEAVES  := integ1_rc ota1 cmfb1
 LAYOUTS := $(LEAVES:%=build/layout/%.gds)
 
 .PHONY: tran startup tone spectrum crossings layout pictures blocks core sndr datasheet test unit pending signoff
@@ -44,13 +44,16 @@ build/layout/%.gds: layout/%.tcl $(wildcard layout/lib/*.tcl)
 	@test -s $@
 
 # integ1 reads the leaves' GDS as they are
-build/layout/integ1.gds: $(LAYOUTS) build/layout/cmfb1.gds
+build/layout/integ1.gds: $(LAYOUTS)
 
-# pictures of the leaves for the documents
+# pictures of the leaves and the core for the documents, 1000 x 520 pixels
+# unless the cell has its own size
 pictures: $(LEAVES:%=doc/layout/%.png) doc/layout/integ1.png
 
+PICTURE_cmfb1 := 560 600
+
 doc/layout/%.png: build/layout/%.gds layout/picture.py
-	$(PYTHON_EXE) layout/picture.py $< $@
+	$(PYTHON_EXE) layout/picture.py $< $@ $(PICTURE_$*)
 
 # the drawn core, then its DRC, LVS and extracted rows
 core: $(LAYOUTS) build/layout/integ1.gds
