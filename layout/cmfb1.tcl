@@ -34,11 +34,11 @@ set chains [list \
 # well resistor in four rppd units, and the zero resistor
 set well_w 1
 set well_l 49.5
-set zero_l 37
+set zero_l 44
 
 # capacitors, um a side
 set bypass 8.1
-set comp 28
+set comp 30
 
 # Channel columns on Metal3 right of the rows, left to right. Every net
 # that leaves a block has one, and quiet nets keep sense away from ref.
