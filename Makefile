@@ -74,6 +74,7 @@ spectrum: $(LAYOUTS)
 # outside CI: slow and hot at both supplies, fast and hot or cold at low
 # supply, and the passives against the transistors. Each crossing has its
 # own run folder under build/crossings/.
+JOBS       ?= 4
 CROSSINGS  := ss_hot:ss:70:1.08,1.32 ff_hot_low:ff:70:1.08 ff_cold_low:ff:0:1.08 \
               ss_bcs:ss_bcs:0,70:1.08 ff_wcs:ff_wcs:70:1.32
 BLOCK_BENCHES := ota1_ac ota1_swing ota2_ac cm_loop cm_op noise comparator dac
@@ -82,7 +83,7 @@ crossings: $(LAYOUTS)
 	@mkdir -p build/crossings
 	@for crossing in $(CROSSINGS); do \
 	    set -- $$(echo $$crossing | tr : ' '); out=build/crossings/$$1; \
-	    at="--corner $$2 --at temp=$$3 --at vdd=$$4 -j 8"; \
+	    at="--corner $$2 --at temp=$$3 --at vdd=$$4 -j $(JOBS)"; \
 	    signoff sim benches/crossings.toml $(BLOCK_BENCHES) $$at --samples 0 --out $$out/blocks; \
 	    signoff sim benches/crossings.toml tran $$at --at vin_fs=0.5,-0.5 --out $$out/tran; \
 	    signoff sim benches/crossings.toml startup $$at --samples 0 --out $$out/startup; \
