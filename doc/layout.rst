@@ -4,9 +4,9 @@ Layout
 The core is integ1, drawn as three leaves that integ1 places and wires: ota1,
 cmfb1 and integ1_rc. The loop-gain probes of the benches break the loop
 between the OTA and its feedback network, so that break must stay a port of
-a leaf. integ1_rc (the passive part) and ota1 are drawn, cmfb1 has its own
-script in ``layout/cmfb1.tcl``, and ``layout/integ1.tcl`` reads the three
-GDS files as cells and wires them.
+a leaf. Each leaf has its own script (``layout/integ1_rc.tcl``,
+``layout/ota1.tcl``, ``layout/cmfb1.tcl``), and ``layout/integ1.tcl`` reads
+the three GDS files as cells and wires them.
 
 Each leaf is a short Magic Tcl script in ``layout/`` that draws from the
 kit's own device generators and wires them with explicit paths. The shared
@@ -125,6 +125,53 @@ nwell  Metal1   tap strip on top of the load well, left end
 ibias  Metal3   riser between the pair and the sinks
 vdd    Metal1   rail above the upper load row, left end
 vss    Metal1   tap strip under the bias row, left end
+=====  =======  ===================================================
+
+cmfb1
+-----
+
+.. image:: layout/cmfb1.png
+
+cmfb1 is three rows of FET fingers over one row of rhigh units, with the
+MIM capacitors and the well resistor beside them. Every resistor of the
+sense and reference dividers is a count of one 84.575 um rhigh unit: 4 a
+side for the sense, 14 for its pull-down and 18 over 14 for the reference.
+The units share one row, and the right half of the row mirrors the left,
+so every chain has its centroid on the row's centre and sense and ref see
+the same gradient.
+
+The transistor rows follow the same scheme as ota1's, with each finger's
+gate and strips given as nets:
+
+- The bias row, all 8/4 um nMOS fingers: the diode's two fingers in the
+  middle around the first stage's current sink, and the second stage's
+  tail in four fingers on each side, with a dummy at each end.
+- The mirror row: the stacked mirror of the first stage, its upper devices
+  (8/4 um) as two 4 um fingers a side and its lower ones (4/4 um) as two
+  2 um fingers a side, each in the pattern A B B A, and the second stage's
+  16/1 um pair as two 8 um fingers a side in the same pattern, every group
+  between dummies.
+- The pair row in its own well (tail1): the first stage's pMOS pair, 16/4
+  um a side as two fingers each, A B B A between dummies, and beside it in
+  the vdd well the bias diode and tail of the first stage.
+
+The compensation capacitor (30 um) sits at the top right of the channel
+with its zero resistor under it and the well resistor (rppd, four units of
+49.5 um) under the plate. The two sense bypass capacitors (8.1 um) sit in
+the bottom right corner. Nets leave the rows on Metal2 tracks and meet on
+Metal3 columns to the right, where sense and ref are kept apart by the
+quiet outp and outn columns. The first cut lost Via1 contacts to a
+coordinate off the 5 nm grid (``doc/failures/layout-half-grid.rst``).
+
+=====  =======  ===================================================
+Port   Layer    Place
+=====  =======  ===================================================
+outp   Metal3   channel column right of the rows
+outn   Metal3   channel column right of the rows
+nwell  Metal3   channel column right of the rows
+ibias  Metal3   channel column right of the rows
+vdd    Metal3   channel column right of the rows
+vss    Metal1   substrate ring
 =====  =======  ===================================================
 
 integ1
@@ -289,6 +336,34 @@ shorted dummies (``doc/failures/magic-dummy-junctions.rst``). The well's own
 junction to the substrate, about 100 fF from its area, is in neither netlist,
 because Magic extracts no well capacitance; 100 fF more on the well costs
 1.2 degrees.
+
+Benches on the whole extracted core
+-----------------------------------
+
+With cmfb1 drawn too, all three leaves are extracted in every bench. ``signoff
+sim signoff/dialoop.toml ota1_ac --corner tt,ss,ff`` and ``signoff sim
+signoff/dialoop.toml ota1_swing noise cm_loop --samples 0`` give:
+
+=====================  ==========  ========  ==========  ==================
+Figure                 Extracted   Limit     Margin      Where
+=====================  ==========  ========  ==========  ==================
+OTA1 gain (dB)         33.20       >= 30     3.20 dB     ff, 70 C, 1.32 V
+OTA1 GBW (MHz)         16.05       >= 13     3.05 (23%)  ss, 70 C, 1.08 V
+OTA1 PM (deg)          68.95       >= 55     13.9 deg    ss, 0 C, 1.32 V
+OTA1 gain, mismatch    34.41       >= 30     4.41 dB     tt, 20 samples
+OTA1 compression (dB)  0.819       <= 1      0.18 (18%)  ff, 70 C, 1.32 V
+Noise (uVrms)          21.86       <= 25     3.14 (13%)  ss, 70 C, 1.08 V
+CM loop 1 gain         1330        >= 30     x 44        ff, 70 C, 1.08 V
+CM loop 1 PM (deg)     57.5        >= 45     12.5 deg    ff, 0 C, 1.32 V
+OTA1 well limit (mV)   291.8       <= 350    58 (17%)    ss, 70 C, 1.32 V
+=====================  ==========  ========  ==========  ==================
+
+The CM loop's margin first fell to 52.6 degrees with cmfb1 extracted, and
+cmfb1's compensation was changed for it
+(``doc/failures/cm1-phase-extracted.rst``). The other figures moved by 1.1%
+at most from the table above. cmfb1 itself passes DRC and LVS with an area
+of 20158 um2 (``signoff run signoff/dev_layout.toml``, the leaves' DRC, LVS
+and extraction without rows).
 
 ota1_ac, cm_loop and noise read the tail's VDSAT and the pair's currents
 from sensing copies in the fixture, because the extracted netlist has no

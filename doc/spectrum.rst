@@ -36,10 +36,15 @@ the run length and the integration settings from
    * - Tone phase
      - parameter ``phase`` in degrees, 0 by default
 
-The ideal loop has the IP's values (Rin 135 k, Rdac 180 k, C1 33 pF, R2
-500 k, C2 2 pF, Rsum1 400 k, Rsum2 233 k, Rpus 233 k) around VCVS
+The ideal loop has the IP's values (Rin 135 k, Rdac 180 k, R2 500 k, C2
+2 pF, Rsum1 400 k, Rsum2 233 k, Rpus 233 k) around VCVS
 amplifiers with a gain of 10^6, a flop behind a threshold at zero on the sum
-node, and a two-level DAC of dac_bridge outputs. The XSPICE parts keep their
+node, and a two-level DAC of dac_bridge outputs. It keeps the first cut's C1
+of 33 pF and has no zero resistors. The IP's C1 is 49.7 pF a side, but
+with ideal amplifiers and a threshold at zero the scale of C1 moves y1, y2
+and the sum node together and leaves every bit as it is. The zero
+resistors cancel the feedthrough of a finite gm, which the ideal amplifiers
+do not have. The XSPICE parts keep their
 1 ns delays, so the DAC edges are centred 2.0 ns after clk crosses
 mid-supply, near the transistor loop's 1.5 ns from clock to bit. The flop runs
 from a d_pwm clock that crosses together with clk, because a threshold on
