@@ -28,7 +28,7 @@ XMrb  b    clki vdd  vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
 XMrxp xp   clki vdd  vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
 XMrxn xn   clki vdd  vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
 
-* hold, the clock delayed by about 5 ns at tt
+* hold, the clock delayed by about 8 ns at tt
 * The SR latch may only change once the StrongARM has resolved, so the DAC
 * edges follow this fixed delay and not the input overdrive. Long, narrow
 * inverters track the latch's own speed over the corners.
@@ -44,12 +44,16 @@ XMh4n hold  hold3 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 * latch outputs gated by hold before the SR latch
 * setp = nor(a, hold). The two gates are identical and sit in the same state at
 * every decision, so a and b see equal loads and the latch keeps no memory.
-XMsap1 sap  hold vdd  vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
-XMsap2 setp a    sap  vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
+* hold arrives last, so its pMOS sits next to the output and the stack node is
+* already at vdd on the side that resolved low. With the order reversed, that
+* node hung near |VTP| behind a subthreshold pMOS until hold fell, and long
+* runs stopped with "timestep too small" just as hold fell.
+XMsap1 sap  a    vdd  vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
+XMsap2 setp hold sap  vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
 XMsan1 setp a    vss  vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 XMsan2 setp hold vss  vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-XMsbp1 sbp  hold vdd  vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
-XMsbp2 setn b    sbp  vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
+XMsbp1 sbp  b    vdd  vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
+XMsbp2 setn hold sbp  vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
 XMsbn1 setn b    vss  vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 XMsbn2 setn hold vss  vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 
