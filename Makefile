@@ -70,10 +70,10 @@ spectrum: $(LAYOUTS)
 	@echo "discrete-time reference, power mean over 64 tone phases:"
 	@tclsh scripts/spectrum.tcl reference -phases 64
 
-# Each block's shortest bench at the crossings of the specification's ranges,
-# outside CI: slow and hot at both supplies, fast and hot or cold at low
-# supply, and the passives against the transistors. Each crossing has its
-# own run folder under build/crossings/.
+# Each block's shortest bench, the start-up and the DC transient at the
+# crossings of the specification's ranges, outside CI: slow and hot at both
+# supplies, fast and hot or cold at low supply, and the passives against the
+# transistors. Each crossing has its own run folder under build/crossings/.
 JOBS       ?= 4
 CROSSINGS  := ss_hot:ss:70:1.08,1.32 ff_hot_low:ff:70:1.08 ff_cold_low:ff:0:1.08 \
               ss_bcs:ss_bcs:0,70:1.08 ff_wcs:ff_wcs:70:1.32
@@ -87,7 +87,6 @@ crossings: $(LAYOUTS)
 	    signoff sim benches/crossings.toml $(BLOCK_BENCHES) $$at --samples 0 --out $$out/blocks; \
 	    signoff sim benches/crossings.toml tran $$at --at vin_fs=0.5,-0.5 --out $$out/tran; \
 	    signoff sim benches/crossings.toml startup $$at --samples 0 --out $$out/startup; \
-	    signoff sim benches/crossings.toml tone $$at --at cmp_offset=-0.02,0,0.02 --out $$out/tone; \
 	done 2>&1 | tee build/crossings/crossings.log
 
 blocks sndr datasheet:

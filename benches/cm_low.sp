@@ -48,7 +48,7 @@ repeat 2
 end
 
 let cm1_shift_mv = 1000*((v(y1p) + v(y1n))/2 - supply/2)
-let tail1_margin_mv = 1000*(v(xint1.xota.tail) - @n.xint1.xota.xtail.nsg13_lv_nmos[vdss])
+let tail1_margin_mv = 1000*(v(xint1.xota.tail) - @n.xtail1.nsg13_lv_nmos[vdss])
 let tail2_margin_mv = 1000*(v(xint2.xota.tail) - @n.xint2.xota.xtail.nsg13_lv_nmos[vdss])
 print cm1_shift_mv tail1_margin_mv tail2_margin_mv
 if cm1_shift_mv gt -30

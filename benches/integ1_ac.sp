@@ -97,6 +97,15 @@ alter vdiff ac = 1
 ac dec 20 10 1G
 let a = (v(y1n) - v(y1p))/(v(xint1.vgn) - v(xint1.vgp))
 wrdata otagain.txt a
+
+* A cross pair that cancels more than the output conductance turns the gain
+* negative, and the magnitude alone would still pass.
+let again = real(a)
+meas ac gain_real_100hz find again at=100
+if gain_real_100hz le 0
+  echo "gain_real_100hz <= 0"
+  quit 1
+end
 quit
 .endc
 .end
