@@ -44,15 +44,19 @@ schematic keeps one 1751 um pull-down a side. The heads reach their nets
 through Metal1 stubs and Metal2 tracks above and below the row, with the
 virtual grounds on the innermost tracks and the ports on the outermost.
 
-C1 is eight 74.1 um plates (8.29 pF each) in two rows, A B B A over B A A B,
-where A is vgp over outp and B is vgn over outn. The bottom plates (Metal5)
-reach Metal4 buses in the channels above and below the array, outp on the
-inner bus joined on the left and outn on the outer bus joined on the right.
-The top plates reach TopMetal1 buses in the middle channel through TopVia2
-and TopMetal2 tabs, and the virtual grounds rise to those buses from the
-resistor row on Metal3. The plate count is ``plates`` at the top of the
-script. Counts of 3 and 5 also pass DRC, and with an even count the
-pattern stays common centroid.
+The zero resistors, one 20 um rppd unit a side, sit at the right end of the
+row with a dummy beside them (rzp1, rzn1, dummy). Each runs from its virtual
+ground to the top plates of its side of C1 (ztopp, ztopn).
+
+C1 is twelve 74.1 um plates (8.29 pF each), six a side, in two rows,
+A B B A A B over B A A B B A, where A is ztopp over outp and B is ztopn
+over outn. Both sides have their centroid on the array's centre. The bottom
+plates (Metal5) reach Metal4 buses in the channels above and below the
+array, outp on the inner bus joined on the left and outn on the outer bus
+joined on the right. The top plates reach TopMetal1 buses in the middle
+channel through TopVia2 and TopMetal2 tabs, and ztopp and ztopn rise to
+those buses from the zero resistors on Metal3. The plate count a side is
+``plates`` at the top of the script.
 
 =====  =======  ===================================================
 Port   Layer    Place
@@ -210,8 +214,7 @@ vss    Metal1   the run from integ1_rc's ring to ota1's bottom rail
 Results
 -------
 
-From ``make layout`` and ``signoff run signoff/dev_layout.toml --only
-drc,lvs,pex`` (a configuration of kind analog with the corners of
+From ``make layout`` and ``signoff run signoff/dev_layout.toml`` (a configuration of kind analog with the corners of
 core.limits.toml, kept out of git), on the extracted layout:
 
 ==========================  =================================================
@@ -219,41 +222,42 @@ Check                       Result
 ==========================  =================================================
 KLayout DRC, kit deck       no violation (density and antenna rules not run)
 LVS, Magic and netgen       match (Rin, Rdac, pull-down and C1 a side)
-Area                        80586 um2 (407.7 x 197.7 um)
-Wiring capacitance          1629 fF (integ1_rc.wiring_fF)
+Area                        114603 um2 (568.3 x 201.7 um)
+Wiring capacitance          1975 fF (integ1_rc.wiring_fF)
 ==========================  =================================================
 
-Of the 1629 fF, 911 fF sit on the 38 rppd bodies, which Magic extracts as
+Of the 1975 fF, 948 fF sit on the rppd bodies, which Magic extracts as
 nodes of their own with no device on them. The kit's rppd model carries its
-body capacitance itself, so those nodes only float. The other 718 fF lie
-between real nets, and the ports carry most of it:
+body capacitance itself, so those nodes only float. The other 1027 fF lie
+between real nets, and the ports and the top plates carry most of it:
 
 =============  ==========
 Nets           C (fF)
 =============  ==========
-outp, vss      226
-outn, vss      228
-vgp, vss       41
-vgn, vss       40
-vgp, vgn       50
-outp, outn     31
-outp, vgp      26
-outn, vgn      25
+outp, vss      332
+outn, vss      334
+ztopp, vss     58
+ztopn, vss     58
+ztopp, ztopn   71
+outp, outn     49
+outp, ztopp    40
+outn, ztopn    37
+vgp, vss       9
+vgn, vss       9
 =============  ==========
 
-The output loads are mostly the bottom plates over the substrate, close to
-the schematic's estimate of 220 fF. The schematic put 20 fF on each virtual
-ground and nothing between the two sides. OTA1's loop gain crosses unity
-near 35 MHz, where C1 ties each output to its virtual ground, so every
-capacitance on these four nets loads the OTA, and the couplings across the
-sides count twice for the differential signal. That is where the GBW below
-goes. A variant with the plates 5 um and the TopMetal1 buses 8 um apart cut
-vgp-vgn to 26 fF and outp-outn to 27 fF and gave 33.7 MHz at tt instead of
-32.4 MHz, for 5% more area. We kept the compact array because OTA1's GBW has
-a wide margin.
+The output loads are mostly the bottom plates over the substrate. With
+C1 at 49.7 pF a side the plates are larger than the schematic's estimate of
+220 fF assumed. Near OTA1's crossover C1 ties each output to its top plate,
+and the zero resistor ties the top plate to the virtual ground, so every
+capacitance on these nets loads the OTA, and the couplings across the sides
+count twice for the differential signal. That is where the GBW below goes.
+On the first drawn cut (33 pF, no zero resistors) a variant with the plates
+5 um and the TopMetal1 buses 8 um apart cut the couplings across the sides
+by about a third and gave 4% more GBW at tt, for 5% more area. We kept the
+compact array because OTA1's GBW has a wide margin.
 
-ota1 went through ``signoff run signoff/dev_ota1.toml --only drc,lvs,pex``
-in the same way, and integ1 through ``make core``:
+ota1 went through ``signoff run signoff/dev_layout.toml`` in the same way, and integ1 through ``make core``:
 
 ==========================  ==========================  ===========================
 Check                       ota1                        integ1
@@ -275,8 +279,11 @@ level, so they do not see these routes.
 Benches on the extracted integ1_rc
 ----------------------------------
 
-``signoff sim signoff/dialoop.toml ota1_ac noise --corner C`` at each corner,
-before (schematic integ1_rc with its wire loads) and after (extracted). Each
+These runs are of the first drawn cut of integ1_rc (C1 of 33 pF, no zero
+resistors) around the OTA1 of that time, and they show what the extraction
+alone moved. ``signoff sim signoff/dialoop.toml ota1_ac noise --corner C``
+at each corner, before (schematic integ1_rc with its wire loads) and after
+(extracted). Each
 value is the worst over the row's four supply and temperature ends at that
 corner. The other blocks are schematic in both runs.
 

@@ -46,7 +46,10 @@ and the sum node together and leaves every bit as it is. The zero
 resistors cancel the feedthrough of a finite gm, which the ideal amplifiers
 do not have. The XSPICE parts keep their
 1 ns delays, so the DAC edges are centred 2.0 ns after clk crosses
-mid-supply, near the transistor loop's 1.5 ns from clock to bit. The flop runs
+mid-supply. The transistor loop's comparator now holds its decision for a
+fixed delay, and its bit follows clk by about 8.5 ns at tt (8.0 ns at ff,
+10.1 ns at ss), so the floor's loop delay is 6.5 ns (1.7% of T) shorter
+than the transistors'. The flop runs
 from a d_pwm clock that crosses together with clk, because a threshold on
 clk would put up to a time step of jitter on the DAC edges.
 
