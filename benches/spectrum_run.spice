@@ -33,10 +33,8 @@ Ibias ibias 0 2u
 * reltol=1e-3 would run the transistors faster still, but a long run stopped
 * there with "timestep too small".
 .param rel_tol=1e-4 abs_tol=1e-12 volt_tol=1e-6 charge_tol=1e-14 max_step=10n
-* itl4 lets Newton take up to 100 iterations at a time point before the step
-* is cut. At the default 10, long runs at tt and ff stopped with "timestep too
-* small"; the one at ff stopped 8 ns after a rising clock edge, near where the
-* comparator's retimed output switches the DAC. It changes no tolerance.
+* Newton may take up to 100 iterations at a time point before the step is cut
+* (ngspice's default is 10). It changes no tolerance.
 .options method=gear reltol={rel_tol} abstol={abs_tol} vntol={volt_tol} chgtol={charge_tol} itl4=100
 .save v(clk) v(bit)
 .tran 1n {tstop} 0 {max_step}

@@ -7,7 +7,13 @@ A second reading of the plan added two more cases (13 and 14). The first
 transistor cut then changed the plan in three places: the virtual grounds
 are pulled down to 0.46 VDD instead of lifted to 0.56 VDD, each OTA has a
 cross-coupled pair for gain, and C1 is 33 pF. Those changes were reviewed
-the same way, by reading and arithmetic (findings 15 to 18).
+the same way, by reading and arithmetic (findings 15 to 18). The whole
+transistor modulator then met cases that no block bench showed, from a tone
+run, the CM loops' gain and the retiming of the comparator (findings 19 to
+25). Once the core was drawn, a review that had no part in the design read
+the changed blocks, the layout scripts and the benches against the
+specification, and ran the block benches at the corners, at the passive
+crossings and over the mismatch run (findings 26 to 31).
 
 Each row gives the failing case, its severity, the fix that is now in the
 design or the reason for none, and the bench figure, test or run that covers
@@ -279,3 +285,54 @@ stands in ``signoff/pending``.
      - ``make spectrum`` prints the ideal fixture's figures beside the
        transistors' at the same corner and options; ``doc/spectrum.rst`` holds
        the table of settings.
+   * - 26
+     - With OTA1 drawn and extracted, the cm_low bench still read OTA1's tail
+       by its schematic device name and stopped, so row ota2_tail_cm1_low had
+       no value.
+     - high
+     - cm_low reads the tail's VDSAT from the fixture's sensing copy, as the
+       other benches do. The figures are unchanged (63.6 mV at ss, 0 C,
+       1.08 V).
+     - Row ota2_tail_cm1_low at the four ss ends.
+   * - 27
+     - The tone bench at ff with the comparator centred stopped with
+       'timestep too small' 8 ns after a rising clock edge, where the
+       retimed comparator's hold falls, so the tone rows had no value.
+     - high
+     - The gating NOR gates have their hold pMOS next to the output, so the
+       stack node on the side that resolved is at vdd when hold falls
+       (``doc/failures/hold-release-timestep.rst``).
+     - Rows ota1_pair_tone and ota2_pair_tone at ff, the start-up rows, and
+       the spectrum runs of ``doc/spectrum.rst``.
+   * - 28
+     - The planted fault that swaps cmfb1's sense and reference gates patched
+       only the schematic, but the benches simulate cmfb1 as extracted from
+       its layout, so the fault no longer reached the simulation.
+     - medium
+     - The patch swaps the two gate nets in ``layout/cmfb1.tcl`` as well, and
+       the fault rebuilds cmfb1's GDS. LVS still matches, and ota1_startup
+       fails (37 us against at most 10 us at tt).
+     - The fault run of ``signoff run signoff/dialoop.toml``.
+   * - 29
+     - integ1_ac read OTA1's gain as a magnitude, so a cross pair that
+       cancels more than the output conductance would pass.
+     - low
+     - integ1_ac stops when the real part of the gain at 100 Hz is not
+       positive, as ota1_ac does (59.9 at tt, 0 C, 1.08 V).
+     - Row ota1_gain of the core.
+   * - 30
+     - At the passive crossings OTA1's gain is 32.64 dB (ff transistors, wcs
+       passives, 70 C, 1.32 V) and the well drop at the error amplifier's limit
+       303.5 mV, below the house aim of 3 dB and 20% margin.
+     - low
+     - None; every row is met there. The crossings are recorded with their
+       margins.
+     - ``make crossings``, ``doc/crossings.rst``.
+   * - 31
+     - Comments and documents gave stale figures: the hold delay, the
+       comparator's clock to q, the CM loop's phase margin, the tone rows,
+       and integ1_rc's plate count and area.
+     - low
+     - Brought up to the current cells and layout.
+     - The README's results table and ``doc/layout.rst``, each figure with its
+       run.

@@ -1,0 +1,31 @@
+Runs stopped as the comparator's hold fell
+==========================================
+
+After the comparator was retimed, long and medium runs stopped with
+"timestep too small" about 8 ns after a rising edge of the bench clock,
+with the step down to 1e-20 s:
+
+- ``make spectrum CORNER=ff`` three times, at 313, 535 and 261 us (clocks
+  801, 1369 and 667 of 4160), with ngspice naming ibias,
+- ``make spectrum CORNER=tt`` once, at 1.56 ms, at ibias,
+- the start-up bench at ss, 70 C, 1.32 V at 7.63 us, at inp,
+- the tone bench at ff with the comparator centred, at 1.375 us, at inp.
+
+The nodes named are only where Newton gave up. A copy of the start-up deck
+with the comparator's nodes saved showed what happens at the stop: the
+StrongARM has resolved (a low), and hold has just begun to fall. In the
+gating NOR, the hold pMOS sat at vdd and the a pMOS next to the output, so
+the node between them had been pulled towards setp's 0 V through the a
+pMOS and hung at 0.27 V behind a pMOS in subthreshold, while the other
+side's node floated at 1.1 V. Both were charged afresh the moment hold fell.
+
+Raising Newton's iteration limit (itl4 = 100) did not move the stops, and a
+1 ns largest step got past them at five times the CPU time, as a 1% change
+of reltol does, which only moves the numbers. A 1 pF pad on ibias did not
+help either, but it stays as the pin's real load.
+
+The NOR now has its hold pMOS next to the output and the a (or b) pMOS at
+vdd. hold is the input that arrives last, so this is the usual order, and
+on the side that resolved low the stack node already sits at vdd when hold
+falls. The start-up case and the tone case then ran through, and the
+comparator bench's delay at tt moved from 8.47 to 8.45 ns.
