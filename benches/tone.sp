@@ -24,8 +24,11 @@ Vdd vdd 0 {vdd}
 Vbench vbench 0 {vdd}
 
 * input pins in antiphase
-Vinp inp_src 0 sin({vdd/2} {amplitude} {ftone})
-Vinn inn_src 0 sin({vdd/2} {-amplitude} {ftone})
+* The tone starts at its peak, so the window opens on a zero crossing and both
+* peaks fall well inside it. A peak on the window's first clocks would look
+* like the start-up recovery that the check below refuses.
+Vinp inp_src 0 sin({vdd/2} {amplitude} {ftone} 0 0 90)
+Vinn inn_src 0 sin({vdd/2} {-amplitude} {ftone} 0 0 90)
 
 * bias current sunk from the ibias pin
 Ibias ibias 0 2u
