@@ -71,7 +71,7 @@ Rows not met yet, and parts not built yet, are listed in `signoff/pending`, whic
 
 ## Set-up and use
 
-The project needs these tools, all present on the project's machine: `signoff` (the sign-off command), ngspice 45 with the IHP SG13G2 PDK under `$PDK_ROOT`, Magic 8.3 for the layouts, Tcl 8.6 and GNU make. signoff runs KLayout and netgen itself, and `make pictures` needs the klayout Python module (`$PYTHON_EXE`). Only a run whose last line reads `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
+The project needs these tools, all present on the project's machine: `signoff` (the sign-off command), ngspice 45 with the IHP SG13G2 PDK under `$PDK_ROOT`, Magic 8.3 for the layouts, Tcl 8.6 with tcllib, and GNU make. signoff runs KLayout and netgen itself, and `make pictures` needs the klayout Python module (`$PYTHON_EXE`). Only a run whose last line reads `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
 From a fresh clone, two commands do the set-up and the work:
 
@@ -80,9 +80,21 @@ make tran CORNER=tt VDD=1.2 TEMP=27    # whole modulator at +/- half scale
 make test                              # tcltest cases, then signoff run
 ```
 
-`make tran` accepts the corners tt, ss and ff, VDD from 1.08 to 1.32 V and TEMP from 0 to 70 C, and refuses anything else. `make startup` runs the power-up bench at one corner. `make layout` draws the leaf layouts into `build/layout/`, and every target that simulates builds them first. `make core` draws them and integ1 above them and then runs `signoff run signoff/core.toml`. The targets `blocks`, `sndr` and `datasheet` are not built yet and say so.
+`make test` runs the tcltest cases, prints `signoff/pending` and runs `signoff run` on `signoff/dialoop.toml` (the modulator) and `signoff/core.toml` (the drawn integ1). `.ci/run` installs what is missing and calls `make test`.
 
-`make tran` accepts the corners tt, ss and ff, VDD from 1.08 to 1.32 V and TEMP from 0 to 70 C, and refuses anything else. `make startup` runs the power-up bench at one corner. `make spectrum CORNER=tt` runs, outside CI, the whole modulator on transistors with a -6.02 dBFS tone over 64 + 4096 clocks beside an ideal loop of the same values under the same settings, and prints SNDR, SNR, HD2, HD3, SFDR and density of both and of the ideal discrete-time loop; `doc/spectrum.rst` has the method, the transient's floor and the figures. The targets `blocks`, `sndr` and `datasheet` are not built yet and say so.
+`make tran` accepts the corners tt, ss and ff, VDD from 1.08 to 1.32 V and TEMP from 0 to 70 C, and refuses anything else. The other targets take the same settings:
+
+| Target | What it does | Time |
+|---|---|---|
+| `make startup` | power-up bench at one corner | a few minutes |
+| `make tone` | tone bench with the comparator offset cases | about 30 minutes on one core |
+| `make layout` | draws the leaves ota1, cmfb1 and integ1_rc into `build/layout/` (every target that simulates builds them first) | seconds |
+| `make core` | draws the leaves and integ1 and runs `signoff run signoff/core.toml` | under a minute |
+| `make pictures` | the layout pictures in `doc/layout/` | seconds |
+| `make spectrum CORNER=ss` | transistor spectrum at a -6.02 dBFS tone beside its ideal floor, outside CI (`doc/spectrum.rst`) | 1 to 3 hours on one core |
+| `make crossings` | block benches, start-up and DC transient at the crossings of the ranges, outside CI (`doc/crossings.rst`) | about 2 hours on 3 cores |
+
+The targets `blocks`, `sndr` and `datasheet` are not built yet and say so.
 
 ## Layout of the repository
 
@@ -91,7 +103,7 @@ make test                              # tcltest cases, then signoff run
 | `cells/` | one hand-written SPICE file a block; `integ1`, `integ2` and `dialoop` are levels above the leaf cells |
 | `benches/` | plain ngspice decks, one a bench, and the shared integrator fixture |
 | `scripts/` | Tcl measurements (ones-density, loop gain, input pins) and their front ends |
-| `tests/` | tcltest cases; `tests/cases/` holds the generator of the project's own inputs |
+| `tests/` | tcltest cases; `tests/cases/` holds the generator of the project's own inputs, `tests/faults/` the planted faults |
 | `layout/` | Magic Tcl scripts of the drawn leaves, their helpers in `layout/lib/`, and the script of the layout pictures |
 | `signoff/` | the configuration, the locked limits and the pending list |
-| `doc/` | the design review, the layout (`doc/layout.rst`) and short notes on each design failure |
+| `doc/` | the design review, the layout (`doc/layout.rst`, pictures in `doc/layout/`), the transistor spectrum (`doc/spectrum.rst`), the crossings (`doc/crossings.rst`) and short notes on each design failure (`doc/failures/`) |
