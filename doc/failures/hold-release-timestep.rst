@@ -29,3 +29,15 @@ vdd. hold is the input that arrives last, so this is the usual order, and
 on the side that resolved low the stack node already sits at vdd when hold
 falls. The start-up case and the tone case then ran through, and the
 comparator bench's delay at tt moved from 8.47 to 8.45 ns.
+
+That did not end the stops. With the new order, ``make spectrum
+CORNER=ff`` still stopped at 1.285 ms (clock 3290 of 4160, ibias), and the
+comparator bench alone at ff, 70 C, 1.08 V stopped 9 ns after a clock edge
+(at clk), again just as hold began to fall. In that run the third inverter
+of the hold chain (hold3) swings 0.15 V below ground as hold2 falls, from
+the channel charge of its 4 um nMOS. A 16 fF gate load on hold3 let that
+case through but left the undershoot at 0.14 V, so it is no more a shown
+cure than a 0.5 ns largest step, which also lets the case through. Neither
+is in the design. The stops stay open: the comparator bench's figures at
+that crossing come from the 0.5 ns step (``doc/crossings.rst``), and the
+transistor spectrum at ff has no result (``doc/spectrum.rst``).
