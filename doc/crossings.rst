@@ -56,12 +56,12 @@ cm2_gain (>= 30)             1241      812       1219        544          1804  
 ota1_well_limit (<= 350 mV)  291.8     237.7     228.9       227.8        303.5     13%
 ota2_well_limit (<= 350 mV)  290.8     236.6     227.7       226.8        302.4     14%
 noise (<= 25 uVrms)          21.86     19.94     17.19       20.60        21.18     13%
-density_error (<= 2 %FS)     0.218     0.085     0.085       0.109        FF_WCS_DENSITY
-ota1_cm (<= 30 mV)           0.11      0.11      0.04        0.12         FF_WCS_CM1
-ota2_cm (<= 30 mV)           0.31      0.03      0.01        0.10         FF_WCS_CM2
-ota1_tail (>= 0 mV)          108.2     165.9     156.1       97.2         FF_WCS_TAIL1
-ota2_tail (>= 0 mV)          43.0      136.7     136.0       79.8         FF_WCS_TAIL2
-dac_timing (<= 50 ps)        7.11      8.87      4.67        9.87         FF_WCS_DAC
+density_error (<= 2 %FS)     0.218     0.085     0.085       0.109        0.182     89%
+ota1_cm (<= 30 mV)           0.11      0.11      0.04        0.12         0.04      99%
+ota2_cm (<= 30 mV)           0.31      0.03      0.01        0.10         0.04      99%
+ota1_tail (>= 0 mV)          108.2     165.9     156.1       97.2         262.6     97 mV
+ota2_tail (>= 0 mV)          43.0      136.7     136.0       79.8         200.5     43 mV
+dac_timing (<= 50 ps)        7.11      8.87      4.67        9.87         6.23      80%
 ota1_startup (<= 10 us)      0.98      0.61      0.53        1.03         0.90      90%
 ota2_startup (<= 10 us)      2.68      1.05      1.54        2.77         1.13      72%
 ota1_well_startup (<= 350)   281.4     249.8     230.8       215.8        299.2     15%
@@ -83,20 +83,26 @@ The benches without rows give, at the worst crossing:
 ==================================  ==================  ========================
 Figure                              Worst               Where
 ==================================  ==================  ========================
-Analog power (the row is at tt)     99.0 uW             ss_hot, 1.32 V
+Analog power (the row is at tt)     107.3 uW            ff_wcs, 1.32 V
 Comparator clock to q, 1 mV         12.2 ns             ss_hot, 1.08 V
 Comparator kickback at T/4          0.31 mV             ff_wcs
 DAC driver on-resistance            692 ohm             ss_hot and ss_bcs, 70 C
 ==================================  ==================  ========================
 
 The specification's power limit of 95 uW holds at the typical corner and
-1.2 V, where the tran row judges it. At ss, 70 C and 1.32 V the modulator
-draws 99.0 uW, which is what a 10% higher supply and the hot leakage make
-of it. The loop delay stays under 0.04 T at every crossing.
+1.2 V, where the tran row judges it. At 1.32 V and 70 C the modulator
+draws 99.0 uW with ss transistors and 107.3 uW with ff transistors and wcs
+passives, which is what a 10% higher supply, the faster devices and the
+hot leakage make of it. The loop delay stays under 0.04 T at every crossing.
 
 The comparator bench at ff_hot_low (ff, 70 C, 1.08 V) stopped with
 "timestep too small" about 9 ns after a rising clock edge, as the hold
 delay ends (``doc/failures/hold-release-timestep.rst``). Its figures come
 from the same deck with a 0.5 ns largest step: clock to q 9.95 ns,
 kickback 0.048 mV, 0.75 uA, no offset or hysteresis at the 1 mV
-resolution of its ramp. FF_WCS_TRAN_NOTE
+resolution of its ramp.
+
+The DC transient at ff_wcs first timed out under the load of the other
+runs and was run again alone with ``signoff sim benches/crossings.toml tran
+--corner ff_wcs --at temp=70 --at vdd=1.32 --at vin_fs=0.5,-0.5``, with
+``patience = 3`` in ``benches/crossings.toml``.
