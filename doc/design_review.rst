@@ -216,9 +216,10 @@ stands in ``signoff/pending``.
        at ff, 70 C) now sits in series with C1 on each side. OTA1's plain cross
        pair lost 9 to 18 dB of gain at a 200 mV y1; it is now degenerated
        (finding 15), and C1 is 49 pF.
-     - ``make spectrum`` at tt, ss and ff, recorded in ``doc/spectrum.rst``
-       (67.9 dB SNDR and -74.8 dBc HD3 at ss against 68.4 dB for the ideal
-       loop's record), and row ota1_compression.
+     - ``make spectrum CORNER=ss``, recorded in ``doc/spectrum.rst`` (67.9 dB
+       SNDR and -74.8 dBc HD3 at ss against 68.4 dB for the ideal loop's
+       record, before ota1 and cmfb1 were drawn), and row ota1_compression.
+       tt and ff have no result yet (``signoff/pending``).
    * - 20
      - The CM loops' DC gain was 2 to 15, so the CM error was set by open-loop
        balance and would pass 30 mV in some mismatch samples at the hot
@@ -272,7 +273,9 @@ stands in ``signoff/pending``.
      - The fixture gives clk_a a 0.5 pF pad load and each input pin 1 pF, and
        runs with a 1 T shunt on every node and a gmin of 10 pS. None of it is
        in the IP.
-     - ``make spectrum`` completing at every corner (``doc/spectrum.rst``).
+     - The tran, start-up and tone benches of CI. Later stops at the
+       comparator's hold release are finding 27 and stand in
+       ``signoff/pending``.
    * - 25
      - At the benches' options an ideal loop built of ideal elements seemed to
        give only 68.1 dB against 71.2 dB for the discrete loop, so no

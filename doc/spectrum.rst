@@ -187,11 +187,18 @@ benches' settings neither its clock nor the tolerance sets a floor within
 the ensemble's resolution; the spread of those figures was the scatter of
 one record.
 
-Result at tt
-------------
+Results
+-------
 
-``make spectrum CORNER=tt`` (VDD 1.2 V, 27 C), schematic with junction
-areas and estimated wire loads, one record at tone phase 0:
+The first transistor spectra, of the first cut at tt, gave 58.9 dB SNDR
+(HD3 -63.4 dBc) against 68.5 dB for the floor, and the bitstream changed
+state on 30% of the clocks against 59% for the ideal loops. The cause was
+the first integrator's feedthrough zero, and the zero resistors in series
+with C1 removed it (``doc/failures/integrator-feedthrough.rst``).
+
+``make spectrum CORNER=ss`` (1.08 V, 0 C, wcs passives) on the design
+before ota1 and cmfb1 were drawn (integ1_rc extracted, every other block a
+schematic) gave one record at tone phase 0:
 
 .. list-table::
    :header-rows: 1
@@ -201,56 +208,45 @@ areas and estimated wire loads, one record at tone phase 0:
      - Floor, the ideal loop
      - Discrete-time loop, 64 phases
    * - SNDR
-     - 58.90 dB
-     - 68.49 dB
-     - 69.52 dB (64.90 to 75.55, sigma 1.82)
+     - 67.9 dB
+     - 68.4 dB
+     - 69.5 dB (sigma 1.8)
    * - SNR
-     - 61.73 dB
-     - 69.39 dB
-     - 70.71 dB
+     - 69.1 dB
+     -
+     -
    * - HD2
-     - -67.98 dBc
-     - -79.88 dBc
-     - -83.33 dBc
+     - -81.9 dBc
+     -
+     -
    * - HD3
-     - -63.38 dBc
-     - -77.91 dBc
-     - -76.54 dBc
+     - -74.8 dBc
+     -
+     -
    * - SFDR
-     - 62.35 dB
-     - 70.10 dB
-     - 71.51 dB
-   * - Tone level
-     - -6.01 dBFS
-     - -6.03 dBFS
-     - -6.02 dBFS
+     - 71.0 dB
+     -
+     -
    * - Density
-     - 0.500000
-     - 0.500244
-     - 0.499985
+     - 0.500
+     -
+     -
 
-The transistor run took 34.6 minutes of CPU time on one thread (2086 s for
-the whole make run, of which the floor and the reference take about 10 s).
-A second transistor run at reltol=1e-4 with a 2 ns step (``signoff sim
-signoff/dialoop.toml spectrum --corner tt --at vdd=1.2 --at temp=27 -j 1``,
-35.7 minutes) gave SNDR 58.04 dB, SNR 59.21 dB, HD2 -76.19 dBc, HD3
--64.59 dBc and SFDR 60.11 dB. The two agree within a decibel except in HD2,
-whose seven bins at this level hold mostly noise (about -80 dBc a bin), so
-HD2 is not resolved by one record. The earlier figures for the same circuit,
-SNDR 61.3 dB, HD3 -62.5 dBc and HD2 -72.7 dBc at fs 17/8192, lie within the
-same spread for HD3 and HD2, but their 69.2 dB without the two harmonics is
-7 to 10 dB above the SNR of both runs here.
+That is 1.9 dB above the specification's 66 dB, and 0.5 dB under the
+floor's record at the same corner and settings, so the record sits at the
+floor within the 1.8 dB scatter of one record. HD3 at -74.8 dBc is the
+largest harmonic. The run took 59 minutes of CPU time on one thread.
 
-Neither transistor run comes close to the floor. In both, the noise lies 8
-to 13 dB above the ideal loop's in every octave from the band up to fs/8,
-with the same slope of about 12 dB an octave, and the bitstream changes state
-on 30 to 31% of the clocks against 58 to 59% in both ideal loops. The clock
-to bit delay is 1.5 ns with a sigma of 0.17 ns, close to the comparator
-bench's 1.50 ns, so the comparator is not late. The extra noise rather
-points to memory or a dead zone in the quantizer at the real sum-node
-signal, or to delay elsewhere in the loop, than to the integrators'
-distortion, which shows up separately as HD3. The cause was not looked for
-here.
+SS_FINAL_TEXT
+
+On the final design, with ota1, cmfb1 and integ1_rc extracted, each
+transistor run takes about twice as long. ``make spectrum CORNER=tt``
+reached the bench's time-out of 120 minutes before its end (the time-out is
+now 240 minutes), and ``make spectrum CORNER=ff`` stopped with "timestep
+too small" at 1.285 ms, clock 3290 of 4160
+(``doc/failures/hold-release-timestep.rst``). Neither has a result, and
+both stand in ``signoff/pending``. Their floors, from the same runs, are
+68.49 dB at tt and 69.84 dB at ff.
 
 Clock input
 -----------

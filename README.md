@@ -23,51 +23,51 @@ The loop is a CIFF chain of two active-RC integrators (rppd resistors, cap_cmim 
 
 ## Results
 
-All figures below are simulated with ngspice through `signoff`. The blocks are schematics (transistors with junction areas and estimated wire loads), except integ1_rc (the resistors and C1 around OTA1) and OTA1 itself, which are drawn and simulated as extracted from their layouts. None is from the model yet.
+All figures are simulated with ngspice through `signoff`, on transistors. ota1, cmfb1 and integ1_rc, the drawn leaves of the first integrator, are simulated in every bench as extracted from their layouts (capacitance only); the other blocks are schematics with junction areas and estimated wire loads. Nothing here comes from the model, which is not built yet.
 
-Each figure is the worst over the corners and conditions that its row names, from `signoff run signoff/dialoop.toml` as `make test` runs it (benches `tran`, `startup`, `ota1_ac`, `ota2_ac`, `cm_loop`, `noise` and `tone`). The corners are tt (1.2 V, 27 C), ss (1.08 V, 0 C, resistors and capacitors wcs) and ff (1.32 V, 70 C, bcs), and the rows add the supply and temperature ends where the specification asks for them. Mismatch rows use 20 fixed-seed samples at tt.
+### Rows of the specification
 
-The tran, startup and tone rows are from the whole run made before integ1_rc was drawn, on its schematic. The cm_loop, ota1_ac, ota2_ac and noise rows were run again on the extracted integ1_rc with `signoff sim signoff/dialoop.toml BENCH --corner C`, one corner at a time, over the same supply and temperature ends.
+Each figure is the worst over the corners and conditions that its row names, from `signoff run signoff/dialoop.toml` as `make test` runs it, CI_RUN_NOTE The corners are tt (1.2 V, 27 C), ss (1.08 V, 0 C, resistors and capacitors wcs) and ff (1.32 V, 70 C, bcs), and the rows add the supply and temperature ends where the specification asks for them. Mismatch rows use 20 fixed-seed samples. The margin is to the limit, in dB for gains, degrees for phase and percent of the limit otherwise.
 
-| Figure | Limit | Worst | Where | Bench | Source |
-|---|---|---|---|---|---|
-| Ones-density error, +/- half scale | at most 2 %FS | 0.13 %FS | ss, -0.5 FS | tran | schematic |
-| Ones-density error, typical corner | at most 2 %FS | 0.12 %FS | tt, -0.5 FS | tran | schematic |
-| Analog power, 1.2 V | at most 95 uW | 81.7 uW | tt | tran | schematic |
-| OTA1 / OTA2 output CM from mid-supply | at most 30 mV | 7.4 / 21.0 mV | ss / ff | tran | schematic |
-| OTA1 / OTA2 n-well below VDD | at most 350 mV | 87 / 144 mV | ss | tran | schematic |
-| OTA1 / OTA2 tail VDS - VDSAT | at least 0 mV | 86 / 77 mV | ss | tran | schematic |
-| OTA1 / OTA2 output CM, mismatch | at most 30 mV | 17.5 / 18.3 mV | tt, 20 samples | startup | schematic |
-| OTA1 / OTA2 CM settling after the supply ramp | at most 10 us | 7.0 / 2.8 us | ss, 70 C / ss, 0 C | startup | schematic |
-| OTA1 / OTA2 CM loop phase margin | at least 45 deg | 137 / 125 deg | ff / ss, 0 C, 1.32 V | cm_loop | schematic, integ1_rc extracted |
-| OTA1 DC gain with its loads | at least 30 dB | 32.1 dB | ff, 70 C, 1.08 V | ota1_ac | schematic, integ1_rc extracted |
-| OTA1 GBW with its loads | at least 13 MHz | 31.0 MHz | ss, 70 C, 1.08 V | ota1_ac | schematic, integ1_rc extracted |
-| OTA1 phase margin | at least 55 deg | 88.6 deg | tt, 0 C, 1.32 V | ota1_ac | schematic, integ1_rc extracted |
-| OTA2 phase margin | at least 45 deg | 91.8 deg | ss, 0 C, 1.32 V | ota2_ac | schematic, integ1_rc extracted |
-| Input-referred noise, 20 Hz to 20 kHz | at most 25 uVrms | 22.3 uVrms | ss, 70 C, 1.08 V | noise | schematic, integ1_rc extracted, an estimate from .noise |
-| OTA1 / OTA2 pair VDS at a -6.02 dBFS tone | at least 100 mV (own row) | 122 / 113 mV | ff | tone | schematic |
-| SNDR at a -6.02 dBFS tone, one 4096-clock record (no row) | | 58.9 dB (HD3 -63.4 dBc) | tt | spectrum, `make spectrum` | schematic |
-| SNDR, DR, SFDR, model agreement | | not built yet | | | model |
+CI_TABLE
 
-The noise figure is an estimate from .noise of the integrator with the DAC static, because ngspice has no periodic noise analysis. On the schematic integ1_rc, OTA1's GBW was 35.1 MHz and its phase margin 86.8 deg. The extracted wiring loads OTA1 more than the schematic's estimate did (50 fF between the virtual grounds, 31 fF between the outputs and about 20 fF more on each virtual ground), which takes 12 to 16% off the GBW at every corner (`doc/layout.rst`). OTA1's phase margin rose by about 2 deg, and its gain and the noise moved by less than 0.1%. A tran run at tt on the extracted integ1_rc (`make tran CORNER=tt`) gave a ones-density error of 0.073 %FS at +0.5 FS and 0.036 %FS at -0.5 FS, and 81.7 uW.
+The noise figure is an estimate from .noise of the integrator with the DAC static, because ngspice has no periodic noise analysis. The rows at the crossings of the ranges that the corners leave out (ss at 70 C, ff at 1.08 V, and the passives against the transistors) are in `doc/crossings.rst` (`make crossings`): every row is met there, and OTA1's gain keeps 2.64 dB at ff transistors with wcs passives, 70 C, 1.32 V.
 
-The bench clock's input node clk_a carries a 0.5 pF pad load since the runs above. At tt it moved the density error at +0.5 FS from 0.12 to 0.06 %FS and left -0.5 FS at 0.12 %FS (`make tran CORNER=tt`); the ss and ff figures predate it.
+### The drawn core
 
-Since the table, OTA1 is drawn (its sinks are now six unit fingers of the bias diode) and simulated as extracted. On the extracted OTA1 and integ1_rc, `signoff sim signoff/dialoop.toml ota1_ac ota2_ac cm_loop noise ota1_swing --corner tt,ss,ff -j 2` gives an OTA1 gain of 33.20 dB (ff, 70 C, 1.32 V), a GBW of 16.23 MHz (ss, 70 C, 1.08 V), a phase margin of 68.7 deg, 21.86 uVrms of noise, a compression of 0.82 dB and a CM loop phase margin of 59.2 deg (ff, 0 C, 1.32 V); `doc/layout.rst` compares them with the schematic. The drawn first integrator, integ1, is checked by `make core`, whose row holds OTA1's gain on the extracted integ1 at 33.14 dB at worst.
+integ1 (OTA1, its CM loop, Rin, Rdac, the pull-downs, the zero resistors and C1) is drawn in Magic Tcl from the kit's sg13_lv devices, rppd and cap_cmim, and judged by `make core` (`signoff run signoff/core.toml`). All figures in this table are extracted.
 
-The single-thread CPU time of one 288-clock transient at tt is 2 min 36 s (`time signoff sim signoff/dialoop.toml tran --corner tt --at vin_fs=0.5`, post script included), against the 4 minutes that the plan allows. The start-up run takes about 1 minute.
+| Figure | Value |
+|---|---|
+| integ1 area | 200,360 um2 (568.3 x 352.6 um) |
+| Leaf areas: integ1_rc, cmfb1, ota1 | 114,603, 20,158 and 6,156 um2 |
+| KLayout DRC with the kit's deck | no violation (density and antenna rules not run) |
+| LVS, Magic and netgen | match |
+| OTA1 DC gain on the extracted integ1, kit resistors of R2 and the sum path as loads (at least 30 dB) | 33.14 dB worst, ff, 70 C, 1.32 V, margin 3.14 dB |
+| Wiring capacitance: integ1_rc, cmfb1, ota1 | 1975, 1002 and 448 fF |
+| Planted layout fault (two drain strips of the input pair swapped) | refused by LVS |
 
-The comparator and DAC benches have no rows of the specification. They were run by hand with `signoff sim signoff/dialoop.toml comparator dac --corner tt,ss,ff`, on the schematic:
+![integ1 layout](doc/layout/integ1.png)
+
+`doc/layout.rst` describes the leaves, their matching and how the extraction moved each figure. The benches of the modulator simulate the three leaves, not the routes between them at integ1's level, which add about 60 fF to each output.
+
+### Transistor spectrum
+
+SPECTRUM_TEXT
+
+### Comparator and DAC
+
+The comparator and DAC benches have no rows of the specification. `signoff sim signoff/dialoop.toml comparator dac --corner tt,ss,ff`, on the schematic:
 
 | Corner | Clock to q at 1 mV | Kickback left at T/4 | Comparator and drivers | DAC driver on-resistance |
 |---|---|---|---|---|
-| tt | 1.50 ns | 0.04 mV | 0.52 uA | 492 ohm |
-| ss | 2.36 ns | 0.13 mV | 0.43 uA | 649 ohm |
-| ff | 1.22 ns | 0.13 mV | 0.67 uA | 427 ohm |
+| tt | 8.45 ns | 0.04 mV | 0.75 uA | 492 ohm |
+| ss | 10.11 ns | 0.13 mV | 0.61 uA | 649 ohm |
+| ff | 8.02 ns | 0.13 mV | 0.99 uA | 427 ohm |
 
-The comparator's offset over 20 fixed-seed samples at tt (`signoff sim signoff/dialoop.toml comparator --corner tt --samples 20`) has a sigma of 6.9 mV, against the plan's 8 mV. `resistor_noise` checks that one rhigh and one rppd unit make exactly their 4kTR thermal noise in .noise (ratio 1.000 at tt and ff).
+The SR latch changes a fixed delay after the clock, once the StrongARM has resolved, so clock to q hardly depends on the overdrive. The comparator's offset over 100 fixed-seed samples at tt (`signoff sim signoff/dialoop.toml comparator --corner tt --samples 100`, run before the gating NOR's pMOS were reordered, which leaves the StrongARM and its loads as they were) has a sigma of 6.23 mV (-16 to +21 mV), against the plan's 8 mV. `resistor_noise` checks that one rhigh and one rppd unit make exactly their 4kTR thermal noise in .noise (ratio 1.000 at tt and ff).
 
-Rows not met yet, and parts not built yet, are listed in `signoff/pending`, which `make test` prints.
+Rows not met yet, parts not built yet and the open simulator stop are listed in `signoff/pending`, which `make test` prints.
 
 ## Set-up and use
 
