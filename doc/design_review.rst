@@ -304,9 +304,13 @@ stands in ``signoff/pending``.
      - high
      - The gating NOR gates have their hold pMOS next to the output, so the
        stack node on the side that resolved is at vdd when hold falls
-       (``doc/failures/hold-release-timestep.rst``).
-     - Rows ota1_pair_tone and ota2_pair_tone at ff, the start-up rows, and
-       the spectrum runs of ``doc/spectrum.rst``.
+       (``doc/failures/hold-release-timestep.rst``). The tone and start-up
+       cases then ran through, but the spectrum at ff and the comparator
+       bench at ff, 70 C, 1.08 V still stopped there, so the stop stays open
+       in ``signoff/pending``.
+     - Rows ota1_pair_tone and ota2_pair_tone at ff and the start-up rows.
+       The tone bench's window also had to move off the tone's peak
+       (``doc/failures/tone-window-peak.rst``).
    * - 28
      - The planted fault that swaps cmfb1's sense and reference gates patched
        only the schematic, but the benches simulate cmfb1 as extracted from
