@@ -113,10 +113,6 @@ set res_track 0.4
 # Head contacts of rhigh and rppd sit 0.28 um past each end of the body.
 set head 0.28
 
-proc other {side} {
-    if {$side eq "top"} {return bottom}
-    return top
-}
 
 # a column arrival: net, y, and the layer that arrives
 proc arrive {net y layer} {
@@ -206,8 +202,8 @@ draw::run cmfb1 {
         }
         foreach slot $units a [lrange $nets 0 end-1] b [lrange $nets 1 end] {
             set x [expr {$slot * $res_pitch}]
-            lappend ends [list $x $side $a] [list $x [other $side] $b]
-            set side [other $side]
+            lappend ends [list $x $side $a] [list $x [draw::other $side] $b]
+            set side [draw::other $side]
         }
     }
     foreach slot $slotsof(dummy) {

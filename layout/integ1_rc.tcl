@@ -41,10 +41,6 @@ set cut 0.2
 # Head contacts of the generated rppd sit 0.15 um in from each poly end.
 set head 0.15
 
-proc other {side} {
-    if {$side eq "top"} {return bottom}
-    return top
-}
 
 draw::run integ1_rc {
     # unit cells
@@ -100,8 +96,8 @@ draw::run integ1_rc {
         for {set k 0} {$k < [llength $nets] - 1} {incr k} {
             set name $chain[expr {$k + 1}]
             lappend ends [list $xof($name) $side [lindex $nets $k] $headof($name)]
-            lappend ends [list $xof($name) [other $side] [lindex $nets [expr {$k + 1}]] $headof($name)]
-            set side [other $side]
+            lappend ends [list $xof($name) [draw::other $side] [lindex $nets [expr {$k + 1}]] $headof($name)]
+            set side [draw::other $side]
         }
     }
 
@@ -115,7 +111,7 @@ draw::run integ1_rc {
             set xb $xof(pulldown$half[expr {$i + 1}])
             set y [expr {$side eq "top" ? $pulldown_head : -$pulldown_head}]
             draw::rect m1 [expr {min($xa, $xb) - 0.2}] [expr {$y - 0.15}] [expr {max($xa, $xb) + 0.2}] [expr {$y + 0.15}]
-            set side [other $side]
+            set side [draw::other $side]
         }
         lappend ends [list $xof(pulldown$half$pulldown_units) $side vss $pulldown_head]
     }

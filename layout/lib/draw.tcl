@@ -6,6 +6,12 @@ namespace eval draw {
     variable root [file normalize [file join [file dirname [info script]] .. ..]]
 }
 
+# the other end of a resistor
+proc draw::other {side} {
+    if {$side eq "top"} {return bottom}
+    return top
+}
+
 proc draw::snap {value} {
     return [format %.3f [expr {round($value * 200.0) / 200.0}]]
 }
