@@ -61,7 +61,7 @@ core: $(LAYOUTS) build/layout/integ1.gds
 
 # Transistor spectrum and its floor at one corner, outside CI: a -6.02 dBFS
 # tone over 64 + 4096 clocks, then the ideal discrete-time loop's figures.
-# The transistor run takes about 35 minutes at tt on one core. Each corner has
+# The transistor run takes about two hours on one core. Each corner has
 # its own run folder, so corners can run side by side.
 spectrum: $(LAYOUTS)
 	@tclsh scripts/conditions.tcl $(LIMITS) "$(CORNER)" "$(VDD)" "$(TEMP)"

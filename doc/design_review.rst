@@ -218,7 +218,8 @@ stands in ``signoff/pending``.
        (finding 15), and C1 is 49 pF.
      - ``make spectrum CORNER=ss``, recorded in ``doc/spectrum.rst`` (67.9 dB
        SNDR and -74.8 dBc HD3 at ss against 68.4 dB for the ideal loop's
-       record, before ota1 and cmfb1 were drawn), and row ota1_compression.
+       record, before ota1 and cmfb1 were drawn; 75.3 dB and -77.5 dBc on
+       the final design with the core extracted), and row ota1_compression.
        tt and ff have no result yet (``signoff/pending``).
    * - 20
      - The CM loops' DC gain was 2 to 15, so the CM error was set by open-loop

@@ -53,7 +53,16 @@ integ1 (OTA1, its CM loop, Rin, Rdac, the pull-downs, the zero resistors and C1)
 
 ### Transistor spectrum
 
-SPECTRUM_TEXT
+`make spectrum` runs the whole modulator on transistors with a -6.02 dBFS tone over 64 + 4096 clocks, beside an ideal loop of the same values at the same settings (the floor), outside CI. `doc/spectrum.rst` has the method and the runs. One record at tone phase 0, ss (1.08 V, 0 C, wcs passives), with ota1, cmfb1 and integ1_rc extracted (`signoff sim signoff/dialoop.toml spectrum spectrum_floor -j 2 --corner ss --at vdd=1.08 --at temp=0`, the command of `make spectrum CORNER=ss`, post script run by hand after the bench's time-out of the time):
+
+| Figure | Transistors, extracted core | Floor, the ideal loop |
+|---|---|---|
+| SNDR (specification at least 66 dB, judged on the model) | 75.33 dB | 68.36 dB |
+| SNR | 79.79 dB | 69.25 dB |
+| HD2 / HD3 | -89.1 / -77.5 dBc | -79.5 / -78.0 dBc |
+| SFDR | 77.54 dB | 69.76 dB |
+
+A single record scatters by about 1.8 dB (the ideal discrete-time loop gives 64.9 to 75.6 dB over 64 tone phases, 69.5 dB as a power mean), and this one sits at the top of that spread, so its margin of 9.3 dB over 66 dB is partly the record's noise. HD3 at -77.5 dBc is the design's own. The same corner before ota1 and cmfb1 were drawn gave 67.9 dB (HD3 -74.8 dBc). At tt the run reached the bench's time-out and at ff it stopped with "timestep too small" as the comparator's hold fell, so neither has a result yet (`signoff/pending`).
 
 ### Comparator and DAC
 
