@@ -113,7 +113,6 @@ set res_track 0.4
 # Head contacts of rhigh and rppd sit 0.28 um past each end of the body.
 set head 0.28
 
-
 # a column arrival: net, y, and the layer that arrives
 proc arrive {net y layer} {
     global arrivals

@@ -41,7 +41,6 @@ set cut 0.2
 # Head contacts of the generated rppd sit 0.15 um in from each poly end.
 set head 0.15
 
-
 draw::run integ1_rc {
     # unit cells
     set unit [draw::device rppd w $unit_w l $unit_l bar 0 guard 0 vias 0 doports 0]
