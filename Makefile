@@ -21,7 +21,7 @@ MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magi
 LEAVES  := integ1_rc ota1 cmfb1
 LAYOUTS := $(LEAVES:%=build/layout/%.gds)
 
-.PHONY: tran startup tone spectrum crossings layout pictures blocks core sndr datasheet test unit pending signoff
+.PHONY: tran startup tone spectrum crossings layout pictures blocks core sndr linearity twotone datasheet test unit pending signoff
 
 # whole modulator at both DC inputs, one corner
 tran: $(LAYOUTS)
@@ -89,8 +89,16 @@ crossings: $(LAYOUTS)
 	    signoff sim benches/crossings.toml startup $$at --samples 0 --out $$out/startup; \
 	done 2>&1 | tee build/crossings/crossings.log
 
-blocks sndr datasheet:
+blocks datasheet:
 	@echo "make $@: not built yet" >&2; exit 1
+
+# The model at one corner on this corner's block parameters, outside CI:
+# SNDR and DR with the noise injected, the DC linearity sweep, and two tones
+# near the band edge. Each has its own run folder under build/model/.
+sndr linearity twotone: $(LAYOUTS)
+	@tclsh scripts/conditions.tcl $(LIMITS) "$(CORNER)" "$(VDD)" "$(TEMP)"
+	signoff sim $(CONFIG) $@ -j 1 --corner $(CORNER) --at vdd=$(VDD) --at temp=$(TEMP) \
+	    --out build/model/$@_$(CORNER)_$(VDD)_$(TEMP)
 
 # tcltest cases, the open items, then the whole sign-off
 test: unit pending signoff
