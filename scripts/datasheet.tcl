@@ -105,7 +105,7 @@ proc main {arguments} {
         set header [dict get $record header]
         lappend text "### $name" ""
         lappend text "Command: `[dict get $header command]`. Source: [dict get $header source]."
-        foreach key {commit date note} {
+        foreach key {recorded note} {
             if {[dict exists $header $key]} {
                 lappend text "[string totitle $key]: [dict get $header $key]."
             }

@@ -7,8 +7,8 @@ source [file join $here lib runs.tcl]
 
 proc usage {} {
     return "usage: record.tcl NAME STATUS RUN_FOLDER SOURCE COMMAND ?TABLE ...?
-Writes doc/records/NAME.txt from the one command.log or post.log under
-RUN_FOLDER, and copies each TABLE found in the run's folder to
+Writes doc/records/NAME.txt from the command.log or post.log of a run
+folder, or the one under RUN_FOLDER/spec, and copies each TABLE found in the run's folder to
 doc/records/NAME_TABLE. STATUS is the run's exit status."
 }
 
@@ -42,9 +42,12 @@ proc main {arguments} {
     }
 
     # the run's log: a command bench's, or a deck's post script
-    set logs [glob -nocomplain -directory $folder spec/*/*/command.log spec/*/*/post.log]
+    set logs [glob -nocomplain -directory $folder command.log post.log]
+    if {![llength $logs]} {
+        set logs [glob -nocomplain -directory $folder spec/*/*/command.log spec/*/*/post.log]
+    }
     if {[llength $logs] != 1} {
-        error "expected one run log under $folder/spec, found [llength $logs]"
+        error "expected one run log in $folder or under its spec folder, found [llength $logs]"
     }
     set log [lindex $logs 0]
     set text [read_file $log]
@@ -55,8 +58,8 @@ proc main {arguments} {
 
     set lines [list "# generator: scripts/record.tcl, from $log"]
     lappend lines "# command: $command" "# source: $source"
-    lappend lines "# commit: [git rev-parse --short HEAD]"
-    lappend lines "# date: [clock format [clock seconds] -format {%Y-%m-%d %H:%M UTC} -gmt 1]"
+    set date [clock format [clock seconds] -format {%Y-%m-%d %H:%M UTC} -gmt 1]
+    lappend lines "# recorded: at commit [git rev-parse --short HEAD], $date"
     if {$status != 0} {
         set last [lrange [split [string trimright $text] \n] end-2 end]
         lappend lines "# note: the run failed (exit status $status); its log ends: [join $last { / }]"
