@@ -59,6 +59,12 @@ doc/layout/%.png: build/layout/%.gds layout/picture.py
 core: $(LAYOUTS) build/layout/integ1.gds
 	signoff run signoff/core.toml
 
+# sinc3 decimator: the Icarus testbench, then the stock flow timed at the
+# slow and fast corners (about 3 minutes on 2 cores)
+.PHONY: decim
+decim:
+	signoff sim $(CONFIG) decim_tb decim_flow -j 1
+
 # Transistor spectrum and its floor at one corner, outside CI: a -6.02 dBFS
 # tone over 64 + 4096 clocks, then the ideal discrete-time loop's figures.
 # The transistor run takes about two hours on one core. Each corner has
