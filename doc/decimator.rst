@@ -232,10 +232,10 @@ its release is synchronised.
 Results
 -------
 
-From ``signoff sim signoff/dialoop.toml decim_tb`` and ``signoff sim
-signoff/dialoop.toml decim_flow`` (the commands of ``make decim``) on
-commit-to-be state of this branch. The flow took 118 s of flow time and
-2 minutes in all on 2 cores. The margin is to the limit of the row.
+From ``make decim`` (``signoff sim signoff/dialoop.toml decim_tb
+decim_flow -j 1``) on commit b6b5324. The flow's steps took 118 s
+(``flow_seconds``) and the whole command 2.0 minutes on 2 cores. The margin
+is to the limit of the row.
 
 .. list-table::
    :header-rows: 1
@@ -296,10 +296,11 @@ corner.
    * - Fillers
      - 6630
 
-With the planted fault applied to a copy, the bench prints ``failures =
-388`` and ``unknown_outputs = 0``. The faults check of signoff, run on a
-working configuration that held only this fault, reported it caught by
-spec:decim_bench with 388.
+The planted fault was applied with ``patch -p1`` to a clone of b6b5324,
+where ``tclsh scripts/decim_tb.tcl`` printed ``failures = 388`` and
+``unknown_outputs = 0``, against 0 and 0 in the same clone without it.
+signoff's faults check, run on a working configuration that held this fault
+alone, reported it caught by spec:decim_bench with 388.
 
 The layout's DRC and LVS are not run. The flow's ``make lvs`` fails as
 installed, and no row of the specification asks for either on the logic.
