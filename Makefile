@@ -15,8 +15,9 @@ TEMP    ?= $(TEMP_$(CORNER))
 # Every leaf layout script runs through this one Magic command, in batch
 # with the kit's start-up file.
 PDK_ROOT   ?= /opt/pdk
+FLOW_HOME  ?= /opt/orfs/flow
 PYTHON_EXE ?= python3
-export PDK_ROOT
+export PDK_ROOT FLOW_HOME
 MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LEAVES  := integ1_rc ota1 cmfb1
 LAYOUTS := $(LEAVES:%=build/layout/%.gds)
