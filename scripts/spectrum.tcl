@@ -7,6 +7,7 @@ proc usage {} {
     return "usage: spectrum.tcl wave FILE ?FILE ...? -vdd VDD ?OPTIONS?
        spectrum.tcl bits FILE ?FILE ...? ?OPTIONS?
        spectrum.tcl reference ?-amplitude A? ?-phases K? ?OPTIONS?
+       spectrum.tcl table BITS_FILE OUTPUT ?-settle CLOCKS? ?-points N? ?-rate HZ?
 options: -settle CLOCKS -points N -osr OSR -bin K -rate HZ -low HZ
 Several files, or K phases over half a tone period, give power means."
 }
@@ -78,6 +79,33 @@ proc main {arguments} {
                 lappend results [spectrum::bits [spectrum::read_bits $path] {*}$options]
             }
             report $results
+        }
+        table {
+            lassign [parse $arguments {}] files own options
+            if {[llength $files] != 2} {
+                error [usage]
+            }
+            lassign $files path output
+            set options [dict merge {-settle 512 -points 65536 -rate 2.56e6} $options]
+            dict for {key value} $options {
+                if {$key ni {-settle -points -rate}} {
+                    error "unknown option '$key'\n[usage]"
+                }
+            }
+            set bits [spectrum::read_bits $path]
+            set settle [dict get $options -settle]
+            set points [dict get $options -points]
+            if {[llength $bits] < $settle + $points} {
+                error "$path holds [llength $bits] bits, needs [expr {$settle + $points}]"
+            }
+            set samples [lmap bit [lrange $bits $settle [expr {$settle + $points - 1}]] {expr {2 * $bit - 1}}]
+            set channel [open $output w]
+            puts $channel "# generator: scripts/spectrum.tcl table, from [file tail $path]"
+            puts $channel "# frequency_hz dbfs"
+            foreach row [spectrum::table $samples -rate [dict get $options -rate]] {
+                puts $channel [format "%.6g %.3f" {*}$row]
+            }
+            close $channel
         }
         reference {
             lassign [parse $arguments {-amplitude -phases}] files own options

@@ -252,6 +252,7 @@ test spectrum-7.2 {wave without a supply} -body {
 usage: spectrum.tcl wave FILE ?FILE ...? -vdd VDD ?OPTIONS?
        spectrum.tcl bits FILE ?FILE ...? ?OPTIONS?
        spectrum.tcl reference ?-amplitude A? ?-phases K? ?OPTIONS?
+       spectrum.tcl table BITS_FILE OUTPUT ?-settle CLOCKS? ?-points N? ?-rate HZ?
 options: -settle CLOCKS -points N -osr OSR -bin K -rate HZ -low HZ
 Several files, or K phases over half a tone period, give power means.}}
 
@@ -284,6 +285,34 @@ records = 2}}
 test spectrum-7.6 {one bad waveform among several fails} -body {
     run wave [file join $scratch square.dat] [file join $scratch garbled.dat] -vdd 1.2 -bin 8
 } -match glob -result {1 {spectrum: *garbled.dat line 11: *}}
+
+# A -6.02 dBFS sine on bin 37 of 1024 reads -6.02 at its bin; one of a
+# quarter of full scale on bin 100 reads -12.04 there.
+test spectrum-8.1 {table level of a coherent sine} -body {
+    set samples {}
+    for {set n 0} {$n < 1024} {incr n} {
+        lappend samples [expr {0.5 * sin(2 * acos(-1) * 37 * $n / 1024.0) + 0.25 * cos(2 * acos(-1) * 100 * $n / 1024.0)}]
+    }
+    set rows [spectrum::table $samples -rate 1024 -keep 512]
+    list [format %.2f [lindex $rows 36 1]] [format %.2f [lindex $rows 99 1]] [lindex $rows 36 0] [llength $rows]
+} -result {-6.02 -12.04 37.0 512}
+
+test spectrum-8.2 {table bins above -keep are grouped} -body {
+    set samples {}
+    for {set n 0} {$n < 1024} {incr n} {
+        lappend samples [expr {sin(2 * acos(-1) * 3 * $n / 1024.0)}]
+    }
+    set rows [spectrum::table $samples -rate 1024 -keep 64 -growth 1.5]
+    expr {[llength $rows] < 100 && [lindex $rows end 0] <= 512}
+} -result 1
+
+test spectrum-8.3 {table of a record that is not a power of 2} -body {
+    spectrum::table [lrepeat 100 0.5]
+} -returnCodes error -result {record of 100 samples is not a power of 2 of at least 64}
+
+test spectrum-8.4 {table with an unknown option} -body {
+    spectrum::table [lrepeat 64 0.5] -points 64
+} -returnCodes error -result {unknown option '-points', expected -rate, -keep or -growth}
 
 file delete -force $scratch
 cleanupTests

@@ -335,3 +335,48 @@ proc spectrum::reference {amplitude phase args} {
     }
     return $bits
 }
+
+# Spectrum of a record for plots, as {frequency dBFS} pairs. Each bin is
+# scaled by the window's coherent gain, so a coherent sine of amplitude A
+# reads 20 log10(A) at its bin. Bins up to -keep are listed one by one; the
+# rest are averaged as powers in groups that widen by -growth, so a 64k
+# record plots in about a thousand points.
+proc spectrum::table {samples args} {
+    variable coefficients
+    set options [dict merge {-rate 2.56e6 -keep 1024 -growth 1.02} $args]
+    dict for {key value} $options {
+        if {$key ni {-rate -keep -growth}} {
+            error "unknown option '$key', expected -rate, -keep or -growth"
+        }
+        density::CheckNumber $key $value
+    }
+    set count [llength $samples]
+    if {$count < 64 || ($count & ($count - 1))} {
+        error "record of $count samples is not a power of 2 of at least 64"
+    }
+    foreach sample $samples {
+        density::CheckNumber sample $sample
+    }
+    set power [spectrum::power $samples]
+    set scale [expr {($count * [lindex $coefficients 0] / 2.0) ** 2}]
+    set spacing [expr {[dict get $options -rate] / $count}]
+    set keep [expr {min(int([dict get $options -keep]), $count / 2)}]
+    set result {}
+    set bin 1
+    while {$bin <= $count / 2} {
+        if {$bin <= $keep} {
+            set last $bin
+        } else {
+            set last [expr {min($count / 2, max($bin, int($bin * [dict get $options -growth])))}]
+        }
+        set sum 0.0
+        for {set k $bin} {$k <= $last} {incr k} {
+            set sum [expr {$sum + [lindex $power $k]}]
+        }
+        set mean [expr {$sum / ($last - $bin + 1) / $scale}]
+        set centre [expr {0.5 * ($bin + $last) * $spacing}]
+        lappend result [list $centre [expr {$mean > 0 ? 10.0 * log10($mean) : -300.0}]]
+        set bin [expr {$last + 1}]
+    }
+    return $result
+}
