@@ -96,16 +96,56 @@ crossings: $(LAYOUTS)
 	    signoff sim benches/crossings.toml startup $$at --samples 0 --out $$out/startup; \
 	done 2>&1 | tee build/crossings/crossings.log
 
-blocks datasheet:
+blocks:
 	@echo "make $@: not built yet" >&2; exit 1
+
+# The datasheet, from the last signoff run of each configuration (make test
+# writes them; from a clean clone this target runs both first, which takes
+# the time of CI) and the long runs recorded in doc/records/
+PLOT := tclsh scripts/plot.tcl
+DATASHEET_PLOTS := doc/datasheet/spectrum.png doc/datasheet/sndr_level.png doc/datasheet/linearity.png
+
+datasheet: build/signoff/dialoop/report.json build/signoff/core/report.json $(DATASHEET_PLOTS)
+	tclsh scripts/datasheet.tcl doc/datasheet.md
+
+build/signoff/%/report.json: | $(LAYOUTS) build/layout/integ1.gds
+	signoff run signoff/$*.toml
+
+doc/datasheet/spectrum.png: doc/records/sndr_ss_sndr_spectrum.txt scripts/plot.tcl scripts/lib/plot.tcl
+	@mkdir -p $(@D)
+	$(PLOT) $< $@ -title "Spectrum of a -6.02 dBFS tone, 64k points (model, ss)" \
+	    -xlabel "Frequency (Hz)" -ylabel "Level (dBFS)" -xlog 1 -yrange {-160 0}
+
+doc/datasheet/sndr_level.png: doc/records/sndr_ss_sndr_sweep.txt scripts/plot.tcl scripts/lib/plot.tcl
+	@mkdir -p $(@D)
+	$(PLOT) $< $@ -title "SNDR against input level (model, ss)" \
+	    -xlabel "Input level (dBFS)" -ylabel "SNDR (dB)"
+
+doc/datasheet/linearity.png: doc/records/linearity_ss_linearity.txt scripts/plot.tcl scripts/lib/plot.tcl
+	@mkdir -p $(@D)
+	$(PLOT) $< $@ -title "Ones-density error against DC input (model, ss)" \
+	    -xlabel "DC input (of full scale)" -ylabel "Density error (%FS)"
 
 # The model at one corner on this corner's block parameters, outside CI:
 # SNDR and DR with the noise injected, the DC linearity sweep, and two tones
-# near the band edge. Each has its own run folder under build/model/.
+# near the band edge. Each has its own run folder under build/model/, and
+# its figures and tables are recorded in doc/records/, failures too.
+TABLES_sndr      := sndr_sweep.txt sndr_spectrum.txt
+TABLES_linearity := linearity.txt
+TABLES_twotone   :=
+
 sndr linearity twotone: $(LAYOUTS)
 	@tclsh scripts/conditions.tcl $(LIMITS) "$(CORNER)" "$(VDD)" "$(TEMP)"
-	signoff sim $(CONFIG) $@ -j 1 --corner $(CORNER) --at vdd=$(VDD) --at temp=$(TEMP) \
-	    --out build/model/$@_$(CORNER)_$(VDD)_$(TEMP)
+	@out=build/model/$@_$(CORNER)_$(VDD)_$(TEMP); \
+	signoff sim $(CONFIG) $@ -j 1 --corner $(CORNER) --at vdd=$(VDD) --at temp=$(TEMP) --out $$out; \
+	status=$$?; \
+	if [ $@ = sndr ] && [ $$status = 0 ]; then \
+	    for bits in $$out/spec/sndr/*/model/sndr.bits; do \
+	        tclsh scripts/spectrum.tcl table $$bits $$(dirname $$bits)/sndr_spectrum.txt || status=1; \
+	    done; \
+	fi; \
+	tclsh scripts/record.tcl $@_$(CORNER) $$status $$out model \
+	    "make $@ CORNER=$(CORNER) VDD=$(VDD) TEMP=$(TEMP)" $(TABLES_$@)
 
 # tcltest cases, the open items, then the whole sign-off
 test: unit pending signoff
@@ -121,3 +161,7 @@ signoff: $(LAYOUTS) build/layout/integ1.gds
 	@status=0; for config in $(filter-out %.limits.toml signoff/dev_%,$(wildcard signoff/*.toml)); do \
 	    signoff run $$config || status=1; \
 	done; exit $$status
+
+# recorded long runs are made by their own targets, never as a side effect
+doc/records/%.txt:
+	@echo "make: $@ is not recorded yet; make sndr, make linearity or make twotone (CORNER=ss) records it" >&2; exit 1

@@ -72,6 +72,10 @@ proc main {arguments} {
     puts $channel [join $lines \n]
     close $channel
 
+    # A failed run's tables are left out, as they may be partial.
+    if {$status != 0} {
+        set tables {}
+    }
     foreach table $tables {
         set found [concat [glob -nocomplain [file join [file dirname $log] $table]] [glob -nocomplain [file join [file dirname $log] * $table]]]
         if {[llength $found] != 1} {
