@@ -276,6 +276,69 @@ proc cases::damage {source target fault} {
     return $target
 }
 
+# Copy of a model parameter file with one fault: a name left out, given
+# twice or unknown, a value that is not a number, a line without =, a
+# negative resistance, or the file cut short
+proc cases::parameters {source target fault} {
+    set channel [open $source r]
+    set lines [split [string trimright [read $channel] "\n"] "\n"]
+    close $channel
+    set index [lsearch -regexp $lines {^c1_f\s*=}]
+    switch -- $fault {
+        missing {
+            set lines [lreplace $lines $index $index]
+        }
+        duplicate {
+            set lines [linsert $lines end [lindex $lines $index]]
+        }
+        unknown {
+            set lines [linsert $lines $index "gm1_s = 3.9e-4"]
+        }
+        garbled {
+            lset lines $index "c1_f = 4.97e-1x"
+        }
+        unparsed {
+            lset lines $index "c1_f 49.7e-12"
+        }
+        negative {
+            set index [lsearch -regexp $lines {^rin_ohm\s*=}]
+            lset lines $index "rin_ohm = -135e3"
+        }
+        truncated {
+            set text [join $lines "\n"]
+            set channel [open $target w]
+            puts -nonewline $channel [string range $text 0 end-3]
+            close $channel
+            return $target
+        }
+        default {
+            error "unknown fault '$fault'"
+        }
+    }
+    set channel [open $target w]
+    puts $channel [join $lines "\n"]
+    close $channel
+    return $target
+}
+
+# Copy of a model parameter file with some values replaced, {name value ...}
+proc cases::parameters_with {source target changes} {
+    set channel [open $source r]
+    set lines [split [string trimright [read $channel] "\n"] "\n"]
+    close $channel
+    dict for {name value} $changes {
+        set index [lsearch -regexp $lines "^${name}\\s*="]
+        if {$index < 0} {
+            error "$source has no $name"
+        }
+        lset lines $index "$name = $value"
+    }
+    set channel [open $target w]
+    puts $channel [join $lines "\n"]
+    close $channel
+    return $target
+}
+
 # Standard set, when run as a script
 proc cases::make_all {folder} {
     file mkdir $folder
@@ -297,6 +360,10 @@ proc cases::make_all {folder} {
     cases::bit_file [file join $folder spectrum_square.bits] $square
     foreach fault {truncated garbled} {
         cases::damage [file join $folder spectrum_square.dat] [file join $folder spectrum_$fault.dat] $fault
+    }
+    set nominal [file join [file dirname [file normalize [info script]]] parameters_nominal.txt]
+    foreach fault {missing duplicate unknown garbled unparsed negative truncated} {
+        cases::parameters $nominal [file join $folder parameters_$fault.txt] $fault
     }
 }
 
