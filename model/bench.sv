@@ -28,6 +28,9 @@ module bench;
     path = text("out");
     dut.setup(substeps);
     h = dut.h;
+    // Full scale is 0.75 VDD, from 3 units of Rin to 4 of Rdac, as the
+    // transistor benches set their inputs. The measured resistors then show
+    // up as gain error.
     full_scale = 0.75 * value("vdd_v");
     file = $fopen(path, "w");
     if (file == 0)

@@ -17,6 +17,7 @@ module dialoop;
   real y1, y2, vsum;
 
   task setup(input integer steps);
+    real delay;
     begin
       period = value("tclk_s");
       substeps = steps;
@@ -26,9 +27,17 @@ module dialoop;
       sum.setup(h);
       comparator.setup;
       dac.setup;
-      if (comparator.delay_1mv + value("dac_delay_rise_s") + value("dac_edge_s") >= period / 2.0
-          || comparator.delay_1mv + value("dac_delay_fall_s") + value("dac_edge_s") >= period / 2.0)
-        $fatal(1, "model: the loop delay must stay within half a clock");
+      // Every DAC edge must end within its own clock, because dac.clock
+      // starts each clock from settled legs.
+      delay = comparator.delay_1mv;
+      if (comparator.delay_10mv > delay)
+        delay = comparator.delay_10mv;
+      if (comparator.delay_100mv > delay)
+        delay = comparator.delay_100mv;
+      delay = delay + dac.ramp / 2.0
+            + (dac.delay_rise > dac.delay_fall ? dac.delay_rise : dac.delay_fall);
+      if (delay >= period / 2.0)
+        $fatal(1, "model: the loop delay of %g s must stay within half a clock", delay);
       y1 = 0.0;
       y2 = 0.0;
       vsum = 0.0;

@@ -94,9 +94,12 @@ module integ1;
     end
   endtask
 
-  // One step of h with the input and DAC voltages averaged over it.
-  // Backward Euler, with the loads linearised at the start of the step:
-  // i(out) is replaced by i(out0) + g(out0) (out - out0).
+  // One step of h with the input and DAC voltages averaged over it, of
+  //   cvg dvg/dt = (vin - vg)/(rsrc + rin) - (dac + vg)/(rdac + ron) - vg/rpd + i1
+  //   c1 dvc/dt = i1, with i1 = (out - vc - vg)/rzero
+  //   co dout/dt = -gm vg - i(out) - i1
+  // Backward Euler, with the loads' current i(out) linearised at the start
+  // of the step: i(out0) + g(out0) (out - out0).
   task step(input real vin, input real dac);
     real y1, y2, y8, g_load, a22, r1, r2, det, vg_next, out_next;
     begin

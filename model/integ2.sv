@@ -35,8 +35,10 @@ module integ2;
     end
   endtask
 
-  // One step of h with the input averaged over it. Backward Euler, with f
-  // linearised at the start of the step.
+  // One step of h with the input averaged over it, of
+  //   0 = (vin - vg)/r2 - vg/rpd + c2 d(out - vg)/dt
+  //   tau dout/dt = -gain vg - f(out)
+  // Backward Euler, with f linearised at the start of the step.
   task step(input real vin);
     real y2, y8, a22, r1, r3, det, vg_next, out_next;
     begin

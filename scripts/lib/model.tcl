@@ -6,7 +6,7 @@ source [file join [file dirname [info script]] spectrum.tcl]
 namespace eval model {
     variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
 
-    # The parameter file's names, in the order that scripts/blocks.tcl writes them
+    # every name of the parameter file
     variable names {
         vdd_v temp_c tclk_s rsrc_ohm
         rin_ohm rdac_ohm rpd1_ohm rzero1_ohm c1_f cvg1_f
@@ -35,7 +35,7 @@ namespace eval model {
 }
 
 # Parameters from a file of name = value lines, as a dict. Any missing,
-# repeated, unknown or garbled entry is an error; there are no defaults.
+# repeated, unknown or garbled entry is an error, and there are no defaults.
 proc model::read_parameters {path} {
     variable names
     variable positive
@@ -281,18 +281,16 @@ proc model::ideal_taps {count} {
     return $result
 }
 
-# Largest |h[n]/(s h_ideal[n]) - 1| in percent over six taps, from the
-# first unless told otherwise. A one-bit quantiser ignores any positive
-# scale of the loop filter, so s is the least-squares scale over those
-# taps. A scale that is not positive means that the loop feeds back with
-# the wrong sign.
-proc model::pulse_error {taps {count 6} {first 1}} {
-    set last [expr {$first + $count - 1}]
-    if {[llength $taps] < $last} {
-        error "need $last taps, got [llength $taps]"
+# Largest |h[n]/(s h_ideal[n]) - 1| in percent over the first six taps. A
+# one-bit quantiser ignores any positive scale of the loop filter, so s is
+# the least-squares scale over those taps. A scale that is not positive
+# means that the loop feeds back with the wrong sign.
+proc model::pulse_error {taps {count 6}} {
+    if {[llength $taps] < $count} {
+        error "need $count taps, got [llength $taps]"
     }
-    set taps [lrange $taps [expr {$first - 1}] [expr {$last - 1}]]
-    set ideal [lrange [model::ideal_taps $last] [expr {$first - 1}] end]
+    set taps [lrange $taps 0 [expr {$count - 1}]]
+    set ideal [model::ideal_taps $count]
     set cross 0.0
     set square 0.0
     foreach tap $taps reference $ideal {
@@ -308,7 +306,7 @@ proc model::pulse_error {taps {count 6} {first 1}} {
     }
     set worst 0.0
     set where 0
-    set n [expr {$first - 1}]
+    set n 0
     foreach tap $taps reference $ideal {
         incr n
         set error [expr {100.0 * abs($tap / ($scale * $reference) - 1.0)}]
@@ -469,16 +467,6 @@ proc model::twotone {samples first second args} {
         }
     }
     return $result
-}
-
-# Coherent bin nearest a frequency, odd so that the tone shares no factor
-# with the record length
-proc model::odd_bin {frequency points rate} {
-    set bin [expr {int(round($frequency * $points / $rate))}]
-    if {$bin % 2 == 0} {
-        incr bin [expr {$frequency * $points / $rate >= $bin ? 1 : -1}]
-    }
-    return $bin
 }
 
 # Writes a table of rows under a header line of names
