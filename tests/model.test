@@ -162,7 +162,23 @@ foreach {case changes tolerance} {
     } -result {ok ok 1}
 }
 
-test model-4.4 {ideal set: densities at +/- half scale} -body {
+# A loop delay of x T shortens the part of the pulse before the next edge:
+# y1 there is 1 - x of a step, y2 (1 - x)^2/2, and every later tap loses x,
+# so the taps go as 1.5 (1 - x) + (1 - x)^2/2, 3 - x, 4 - x, ... The legs'
+# rise and fall delays count through their mean.
+foreach {case changes} {
+    comparator {cmp_delay_s 39.0625e-9 cmp_delay_10mv_s 39.0625e-9 cmp_delay_100mv_s 39.0625e-9}
+    split {cmp_delay_s 20e-9 cmp_delay_10mv_s 20e-9 cmp_delay_100mv_s 20e-9
+        dac_delay_rise_s 25e-9 dac_delay_fall_s 13.125e-9 dac_edge_s 2e-9}
+} {
+    test model-4.5.$case "loop delay of 0.1 T, $case" -body {
+        lassign [model::pulse $program [dict merge $ideal $changes] [file join $scratch taps.txt]] h1 h2 h3
+        list [near [expr {$h1 / $h2}] [expr {(1.5 * 0.9 + 0.81 / 2) / 2.9}] 0.002] \
+            [near [expr {$h3 / $h2}] [expr {3.9 / 2.9}] 0.002]
+    } -result {ok ok}
+}
+
+test model-4.6 {ideal set: densities at +/- half scale} -body {
     set up [model::density_figures $program $ideal $scratch 0.5]
     set down [model::density_figures $program $ideal $scratch -0.5]
     list [dict get $up density_model] [dict get $down density_model] \
@@ -171,20 +187,20 @@ test model-4.4 {ideal set: densities at +/- half scale} -body {
 
 # Rdac + Ron against Rsrc + Rin makes a gain error of 490/180k - 100/135k =
 # 0.198%, 0.099 %FS at half scale and of the same sign at both inputs
-test model-4.5 {nominal set: density error of the driver and source resistances} -body {
+test model-4.7 {nominal set: density error of the driver and source resistances} -body {
     set up [model::density_figures $program $nominal $scratch 0.5]
     set down [model::density_figures $program $nominal $scratch -0.5]
     list [near [dict get $up density_error_pct] 0.099 0.03] [near [dict get $down density_error_pct] 0.099 0.03] \
         [expr {[dict get $up density_model] > 0.75}] [expr {[dict get $down density_model] < 0.25}]
 } -result {ok ok 1 1}
 
-test model-4.6 {ideal set: a half-scale tone at -6.02 dBFS, shaped noise} -body {
+test model-4.8 {ideal set: a half-scale tone at -6.02 dBFS, shaped noise} -body {
     set result [model::tone_figures $program $ideal $scratch -points 4096 -bin 7 -settle 64 -noise off]
     list [near [dict get $result signal_dbfs] -6.02 0.05] \
         [expr {[dict get $result sndr_db] > 62 && [dict get $result sndr_db] < 78}]
 } -result {ok 1}
 
-test model-4.7 {noise: seeded, and sized for the band at the sub-step} -body {
+test model-4.9 {noise: seeded, and sized for the band at the sub-step} -body {
     set path [file join $scratch noise.bits]
     set first [model::loop $program $nominal $path -clocks 64 -noise 1 -seed 5]
     set again [model::loop $program $nominal $path -clocks 64 -noise 1 -seed 5]
@@ -196,9 +212,27 @@ test model-4.7 {noise: seeded, and sized for the band at the sub-step} -body {
         [near [dict get $first noise_sigma_v] [expr {20e-6 / sqrt(2 * 390.625e-9 / 32 * 19980)}] 1e-9]
 } -result {1 1 ok}
 
-test model-4.8 {inconsistent OTA1 swing stops the model} -body {
+test model-4.10 {inconsistent OTA1 swing stops the model} -body {
     model::loop $program [dict merge $nominal {ota1_swing_v 0.1}] [file join $scratch bad.bits]
 } -returnCodes error -match glob -result {the model failed: *ota1_swing_v 0.1 must exceed ota1_peak_v 0.137*}
+
+# Positive hysteresis favours the last decision, so the bits change less often
+proc transitions {bits} {
+    set count 0
+    foreach previous [lrange $bits 0 end-1] next [lrange $bits 1 end] {
+        incr count [expr {$previous != $next}]
+    }
+    return $count
+}
+
+test model-4.11 {hysteresis of either sign} -body {
+    foreach hysteresis {-0.01 0 0.01} {
+        set run [model::loop $program [dict merge $ideal [list cmp_hysteresis_v $hysteresis]] \
+            [file join $scratch hysteresis.bits] -clocks 512 -dc 0.3]
+        lappend counts [transitions [dict get $run bits]]
+    }
+    list [expr {[lindex $counts 0] > [lindex $counts 1] + 30}] [expr {[lindex $counts 1] > [lindex $counts 2] + 30}]
+} -result {1 1}
 
 # SNDR at a known bin and the dynamic range
 test model-5.1 {SNDR of a tone over a second tone} -body {
