@@ -55,8 +55,8 @@ lines. Notes go to stderr, and any failure exits non-zero.
        window over the last 4096, written to ``linearity.txt``
      - linearity_error_pct (worst within +/-0.8), linearity_vin_fs, inl_pct
    * - ``twotone``
-     - -12 dBFS tones at bins 461 and 485 of 65536 (18.01 and 18.95 kHz),
-       noise on
+     - -12 dBFS tones at bins 461 and 485 of 65536 (18.01 and 18.95 kHz,
+       where bin 487 at 19.02 kHz would put 2 f2 - f1 out of band), noise on
      - tone1_dbfs, tone2_dbfs, im2_dbc, im3_dbc
    * - ``steps``
      - the sndr tone at the sub-step and at half of it, four seeds each
