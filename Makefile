@@ -89,7 +89,19 @@ crossings: $(LAYOUTS)
 	    signoff sim benches/crossings.toml startup $$at --samples 0 --out $$out/startup; \
 	done 2>&1 | tee build/crossings/crossings.log
 
-blocks sndr datasheet:
+# Block benches at one corner, at its own supply and temperature, and the
+# model's parameter file from them (about 75 s on one core at ss)
+BLOCKS_RUN = build/blocks/$(CORNER)/spec/blocks/$(CORNER)
+
+blocks: $(LAYOUTS)
+	@tclsh scripts/conditions.tcl $(LIMITS) "$(CORNER)" "$(VDD)" "$(TEMP)"
+	@test "$(VDD)" = "$(VDD_$(CORNER))" -a "$(TEMP)" = "$(TEMP_$(CORNER))" || \
+	    { echo "make blocks: runs at the corner's own $(VDD_$(CORNER)) V and $(TEMP_$(CORNER)) C" >&2; exit 1; }
+	signoff sim $(CONFIG) blocks --corner $(CORNER) --out build/blocks/$(CORNER)
+	@grep ' = ' $(BLOCKS_RUN)/command.log
+	@echo "parameter file: $(BLOCKS_RUN)/parameters.txt"
+
+sndr datasheet:
 	@echo "make $@: not built yet" >&2; exit 1
 
 # tcltest cases, the open items, then the whole sign-off

@@ -201,6 +201,96 @@ proc cases::ota_gain {path a0 pole {from 10.0} {to 100e6}} {
     return [cases::write $path {frequency v(out) v(out)} $rows]
 }
 
+# DC sweep of an OTA in its integrator, as the swing deck writes it: the
+# integrator's output y, the OTA's own output and its own input. The OTA
+# follows output = V tanh(A0 input / V), with its own V on each side of
+# rest, so its gain A0 (1 - (output/V)^2) halves at V/sqrt(2). -invert
+# makes the OTA's output the negative of y, as OTA1's is. -bump {gain at
+# where width} raises the gain around |output| = where before it falls.
+# The sweep reaches 0.95 V on each side, or -span.
+proc cases::swing {path args} {
+    set options [dict merge {-rest 60.0 -up 0.5 -down 0.5 -invert 0 -bump {} -step 0.002 -span 10.0} $args]
+    set a0 [dict get $options -rest]
+    set step [dict get $options -step]
+    set rows {}
+    foreach side {-1 1} {
+        set limit [dict get $options [expr {$side > 0 ? "-up" : "-down"}]]
+        set sign [expr {[dict get $options -invert] ? -$side : $side}]
+        set count [expr {int(min(0.95 * $limit, [dict get $options -span]) / $step)}]
+        set input 0.0
+        set previous $a0
+        for {set i 1} {$i <= $count} {incr i} {
+            set output [expr {$i * $step}]
+            set gain [expr {$a0 * (1 - ($output / $limit) ** 2)}]
+            if {[llength [dict get $options -bump]]} {
+                lassign [dict get $options -bump] extra where width
+                set gain [expr {$gain * (1 + $extra * exp(-pow(($output - $where) / $width, 2)))}]
+            }
+            set input [expr {$input + $step * (1.0 / $gain + 1.0 / $previous) / 2.0}]
+            set previous $gain
+            set y [expr {$side * $output}]
+            lappend rows [list $y $y [expr {$sign * $output}] [expr {$sign * $input}]]
+        }
+    }
+    lappend rows {0.0 0.0 0.0 0.0}
+    set rows [lsort -real -index 0 $rows]
+    return [cases::write $path {v-sweep y output input} $rows]
+}
+
+# Sum deck transient: y1 and y2 step by dy with a linear edge of rise at
+# first and second, and the sum node follows each through its own
+# first-order lag, k1 y1 and k2 y2 with time constants tau1 and tau2
+proc cases::sum_steps {path args} {
+    set options [dict merge {-k1 0.226 -k2 0.387 -tau1 4e-9 -tau2 3e-9 -dy 0.1
+        -first 10e-9 -second 110e-9 -stop 210e-9 -rise 1e-9 -step 10e-12} $args]
+    dict with options {}
+    set rows {}
+    set count [expr {int(round(${-stop} / ${-step}))}]
+    for {set i 0} {$i <= $count} {incr i} {
+        set t [expr {$i * ${-step}}]
+        set y1 [cases::ramp $t ${-first} ${-rise} ${-dy}]
+        set y2 [cases::ramp $t ${-second} ${-rise} ${-dy}]
+        set s1 [cases::lagged_ramp $t ${-first} ${-rise} ${-dy} ${-tau1}]
+        set s2 [cases::lagged_ramp $t ${-second} ${-rise} ${-dy} ${-tau2}]
+        lappend rows [list $t [expr {${-k1} * $s1 + ${-k2} * $s2}] $y1 $y2]
+    }
+    return [cases::write $path {time sum y1 y2} $rows]
+}
+
+proc cases::ramp {t start rise size} {
+    set x [expr {min(max($t - $start, 0.0), $rise)}]
+    return [expr {$size * $x / $rise}]
+}
+
+# The ramp above through a first-order lag, from the response to a unit
+# ramp, x - tau (1 - exp(-x / tau))
+proc cases::lagged_ramp {t start rise size tau} {
+    set value 0.0
+    foreach {offset sign} [list $start 1 [expr {$start + $rise}] -1] {
+        set x [expr {$t - $offset}]
+        if {$x > 0} {
+            set value [expr {$value + $sign * ($x - $tau * (1 - exp(-$x / $tau)))}]
+        }
+    }
+    return [expr {$size * $value / $rise}]
+}
+
+# Stand-in for ngspice in a folder of its own: it prints the given text and
+# exits with the given code
+proc cases::fake_ngspice {folder text code} {
+    file mkdir $folder
+    set path [file join $folder ngspice]
+    set channel [open $path w]
+    puts $channel "#!/bin/sh"
+    puts $channel "cat <<'EOF'"
+    puts $channel $text
+    puts $channel "EOF"
+    puts $channel "exit $code"
+    close $channel
+    file attributes $path -permissions 0755
+    return $folder
+}
+
 # Square wave of +/-1 as bits, period samples long, after settle bits of
 # ones. Its odd harmonics have exactly known amplitudes.
 proc cases::square_bits {count period {settle 0}} {
@@ -298,6 +388,8 @@ proc cases::make_all {folder} {
     foreach fault {truncated garbled} {
         cases::damage [file join $folder spectrum_square.dat] [file join $folder spectrum_$fault.dat] $fault
     }
+    cases::swing [file join $folder swing_tanh.dat] -up 0.5 -down 0.4 -invert 1
+    cases::sum_steps [file join $folder sum_steps.dat]
 }
 
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
