@@ -19,3 +19,13 @@ DIALOOP is a second-order continuous-time sigma-delta modulator for the biopoten
 | clk | input | 2.56 MHz clock |
 | ibias | input | bias current, 2 uA sunk by the chip's reference |
 | bit | output | modulator bitstream, valid half a clock after the rising edge |
+
+The decimator (`rtl/decimator.sv`) is clocked by the inverted modulator clock, so it takes each bit half a period after the comparator decides.
+
+| Decimator pin | Direction | Function |
+|---|---|---|
+| clk | input | modulator clock, inverted at the top level |
+| rst_n | input | reset, asynchronous and active low, released synchronously |
+| bitstream | input | the modulator's bit, 1 for +1 and 0 for -1 |
+| data[16:0] | output | sample at 80 kHz, two's complement, full scale exactly +/-32768 |
+| valid | output | high for one clock with each new sample |
