@@ -132,7 +132,7 @@ doc/datasheet/sndr_level.png: doc/records/sndr_ss_sndr_sweep.txt scripts/plot.tc
 
 doc/datasheet/linearity.png: doc/records/linearity_ss_linearity.txt scripts/plot.tcl scripts/lib/plot.tcl
 	@mkdir -p $(@D)
-	$(PLOT) $< $@ -title "Ones-density error against DC input (model, ss)" \
+	$(PLOT) $< $@ -column 3 -title "Ones-density error against DC input (model, ss)" \
 	    -xlabel "DC input (of full scale)" -ylabel "Density error (%FS)"
 
 # The model at one corner on this corner's block parameters, outside CI:

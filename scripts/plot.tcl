@@ -5,8 +5,8 @@ set here [file dirname [file normalize [info script]]]
 source [file join $here lib plot.tcl]
 
 proc usage {} {
-    return "usage: plot.tcl TABLE PNG ?-title TEXT? ?-xlabel TEXT? ?-ylabel TEXT? ?-xlog 0|1? ?-yrange {LOW HIGH}?
-TABLE holds x and y in its first two columns; # starts a comment."
+    return "usage: plot.tcl TABLE PNG ?-column N? ?-title TEXT? ?-xlabel TEXT? ?-ylabel TEXT? ?-xlog 0|1? ?-yrange {LOW HIGH}?
+TABLE holds x in its first column and y in column N (2 unless given); # starts a comment."
 }
 
 proc main {arguments} {
@@ -15,7 +15,15 @@ proc main {arguments} {
         error [usage]
     }
     set options {}
+    set column 2
     foreach {key value} $arguments {
+        if {$key eq "-column"} {
+            if {![string is integer -strict $value] || $value < 2} {
+                error "-column '$value' is not a column number of 2 or more"
+            }
+            set column $value
+            continue
+        }
         if {$key ni {-title -xlabel -ylabel -xlog -yrange}} {
             error "unknown option '$key'\n[usage]"
         }
@@ -25,7 +33,8 @@ proc main {arguments} {
         error "$output is not a .png file"
     }
 
-    set drawing [plot::mvg [list [plot::read_table $table 2]] {*}$options]
+    set points [lmap row [plot::read_table $table $column] {list [lindex $row 0] [lindex $row end]}]
+    set drawing [plot::mvg [list $points] {*}$options]
     set vector [file rootname $output].mvg
     set channel [open $vector w]
     puts $channel $drawing
