@@ -278,19 +278,45 @@ wave .../spectrum.txt -vdd 1.08``):
 The record meets the specification's 66 dB with 9.3 dB to spare, but its
 SNR sits at the top of the spread that the discrete-time loop shows over 64
 tone phases (64.9 to 75.6 dB), so most of the difference from the floor's
-record is the noise of one record and not the design. HD3 at -77.5 dBc is
-the design's own figure, and it bounds the SNDR near 77 dB. A power mean
+record is the noise of one record and not the design. HD3 at -77.5 dBc lies
+within 0.5 dB of the floor's -78.0 dBc, so this record does not resolve the
+design's own HD3 below that. A power mean
 over tone phases would settle the noise, but it was not run. The run took
 112 minutes of CPU time on one thread.
 
 On the final design, with ota1, cmfb1 and integ1_rc extracted, each
-transistor run takes about twice as long. ``make spectrum CORNER=tt``
-reached the bench's time-out of 120 minutes before its end (the time-out is
-now 240 minutes), and ``make spectrum CORNER=ff`` stopped with "timestep
-too small" at 1.285 ms, clock 3290 of 4160
-(``doc/failures/hold-release-timestep.rst``). Neither has a result, and
-both stand in ``signoff/pending``. Their floors, from the same runs, are
-68.49 dB at tt and 69.84 dB at ff.
+transistor run takes about twice as long. A first ``make spectrum
+CORNER=tt`` reached the bench's time-out of the time, 120 minutes. With the
+time-out at 240 minutes the same command then ran to its end, in about 115
+minutes on one thread (figures in ``doc/records/spectrum_tt.txt``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Transistors, extracted core, tt
+     - Floor, the ideal loop
+   * - SNDR
+     - 70.22 dB
+     - 68.49 dB
+   * - SNR
+     - 71.93 dB
+     - 69.39 dB
+   * - HD2
+     - -79.62 dBc
+     - -79.88 dBc
+   * - HD3
+     - -77.00 dBc
+     - -77.91 dBc
+   * - SFDR
+     - 72.38 dB
+     - 70.10 dB
+
+Both harmonics sit within 1 dB of the floor's, so at tt the record does not
+resolve a distortion of the design's own below about -78 dBc. ``make
+spectrum CORNER=ff`` stopped with "timestep too small" at 1.285 ms, clock
+3290 of 4160 (``doc/failures/hold-release-timestep.rst``), has no result and
+stands in ``signoff/pending``. Its floor, from the same run, is 69.84 dB.
 
 Clock input
 -----------
