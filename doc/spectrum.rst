@@ -287,7 +287,7 @@ over tone phases would settle the noise, but it was not run. The run took
 On the final design, with ota1, cmfb1 and integ1_rc extracted, each
 transistor run takes about twice as long. A first ``make spectrum
 CORNER=tt`` reached the bench's time-out of the time, 120 minutes. With the
-time-out at 240 minutes the same command then ran to its end, in about 115
+time-out at 240 minutes the same command then ran to its end, in 113
 minutes on one thread (figures in ``doc/records/spectrum_tt.txt``):
 
 .. list-table::
