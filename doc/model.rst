@@ -58,6 +58,10 @@ lines. Notes go to stderr, and any failure exits non-zero.
      - -12 dBFS tones at bins 461 and 485 of 65536 (18.01 and 18.95 kHz,
        where bin 487 at 19.02 kHz would put 2 f2 - f1 out of band), noise on
      - tone1_dbfs, tone2_dbfs, im2_dbc, im3_dbc
+   * - ``integrator``
+     - one clock of DAC pulse into integ1 at 256 sub-steps, y1 read as
+       ``benches/model_step.sp`` reads it, written to ``integrator.txt``
+     - integ1_step_model, integ1_step_error_pct against integ1_step
    * - ``steps``
      - the sndr tone at the sub-step and at half of it, four seeds each
      - sndr_db at both, step_change_db
@@ -108,13 +112,26 @@ First integrator (``integ1.sv``)
   transconductance matters beyond the gain, because the integrator is
   -(1/(s C1) + rzero1 - 1/gm1) and the zero resistor is set against 1/gm1
   (``doc/failures/integrator-feedthrough.rst``). The runner therefore fits
-  gm1 and co1 so that this network's loop gain, broken at the OTA output as
-  ota1_ac breaks it, crosses unity at gbw1_hz with pm1_deg of margin. The
-  loop gain is gm1 b/(gm1/a1 + j w co1 + Yb), with b the divider from the
-  output through C1 and rzero1 to vg and Yb that branch's admittance, so both
-  unknowns follow from one complex equation. The only second pole of this
-  network is rzero1 against the series of co1 and cvg1, so a margin that it
-  cannot reach stops the run with a message.
+  gm1 to the step that the transistors' integrator leaves in y1 at a DAC
+  edge (integ1_step). Well after OTA1 settles, the network gives a step of
+
+  ::
+
+     w = (rzero1 - k/(a gm1)) c1/T,   k = (1 + co1/c1)(1 + cvg1/c1),   a = 1 + (1 + cvg1/c1)/a1_gain
+
+  and co1 then puts the loop gain, broken at the OTA output as ota1_ac
+  breaks it, at unity at gbw1_hz. The loop gain is gm1 b/(gm1/a1 + j w
+  co1 + Yb), with b the divider from the output through C1 and rzero1 to vg
+  and Yb that branch's admittance. co1 enters k, so the two are solved in
+  turn. A weight above rzero1 c1/T, or a crossing that the network cannot
+  reach, stops the run with a message. pm1_deg is not used. The margin that
+  the fit leaves is printed beside it and comes out 7 to 8 degrees above the
+  measured one, because the model's only second pole is rzero1 against the
+  series of co1 and cvg1.
+
+  An earlier runner fitted gm1 and co1 to gbw1_hz and pm1_deg together.
+  That put gm1 35% above the input pair's own gm at ss, and the step nearly
+  doubled (``doc/failures/integrator-step-gm.rst``).
 
   The incremental gain a1_gain/g(y1) follows the output. g is a polynomial
   that meets the swing bench's ratios, 1/ota1_gain_up at y1 = +ota1_peak_v
@@ -206,8 +223,11 @@ line end. No value has a default.
      - integ2's resistors and C2
      - DC and AC decks on integ2's resistors and C2
    * - a1_gain, gbw1_hz, pm1_deg
-     - OTA1's gain, and its gm1 and co1 through the fit
+     - OTA1's gain, and co1 through the fit (pm1_deg is not used)
      - ota1_ac
+   * - integ1_step
+     - gm1 through the fit
+     - model_step
    * - ota1_gain_up, ota1_gain_down, ota1_peak_v
      - OTA1's gain shape
      - ota1_swing
@@ -290,7 +310,8 @@ Figures with the nominal set
 Model figures from the hand-written nominal set, not from the block
 benches, run one after the other on one core, for example ``tclsh
 scripts/model.tcl sndr -parameters tests/cases/parameters_nominal.txt -dir
-build/model/sndr``. OTA1's fit gives gm1 = 390 uS and co1 = 1.75 pF.
+build/model/sndr``. The set's integ1_step of 0.324 gives gm1 = 390 uS and co1
+= 1.75 pF.
 
 .. list-table::
    :header-rows: 1
@@ -339,3 +360,44 @@ SNDR is hardly touched (69.1 dB against 69.5 dB for the ideal
 discrete-time loop at bin 137), so the figure measures a coefficient that
 the design moved on purpose. With the block benches' parameters, the
 figure follows the measured gm1 through gbw1_hz, pm1_deg and cvg1_f.
+
+Figures at tt and ss
+--------------------
+
+Model figures from the parameter files of ``make blocks CORNER=tt`` and
+``CORNER=ss`` (ota1, cmfb1 and integ1_rc extracted). The tone row is a
+4096-point record of the -6.02 dBFS tone at bin 7 after 64 clocks without
+noise, the conditions of the transistor spectrum (``doc/spectrum.rst``),
+taken with ``model::tone_figures`` and ``-bin 7 -points 4096 -settle 64
+-noise off``. The other rows come from ``scripts/model.tcl`` with its
+defaults.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+   * - integ1_step, transistors (``make blocks``)
+     - 0.143
+     - 0.221
+   * - integ1_step_model (``integrator``)
+     - 0.134
+     - 0.211
+   * - 4096-point tone, SNDR and HD3
+     - 73.2 dB, -78.2 dBc
+     - 71.1 dB, -77.8 dBc
+   * - ``sndr``: sndr_db, hd3_dbc, dr_db
+     - 70.3 dB, -79.3 dBc, 80.8 dB
+     - 68.4 dB, -80.7 dBc, 85.6 dB
+   * - ``pulse``: tap_error_pct
+     - 12.0
+     - 28.3
+   * - ``density`` at +0.5 and -0.5: density_error_pct
+     - 0.097, 0.097
+     - 0.133, 0.121
+
+The transistor spectrum at ss gave 75.3 dB SNDR and -77.5 dBc HD3 on the
+same record. The fit of gm1 that this page describes moved the model from
+67.6 dB and -70.9 dBc to the figures above
+(``doc/failures/integrator-step-gm.rst``).

@@ -21,11 +21,12 @@ Benches
 
 Where a bench of the project already measures a figure, the script runs that
 deck's own body under the corner's header and the cells, as signoff runs it,
-each in its own folder under the run folder. Three new decks measure the
+each in its own folder under the run folder. Four new decks measure the
 rest: ``benches/model_rc.sp`` (the resistors and capacitors of both
-integrators at the corner and temperature), ``benches/model_swing.sp`` (the
-OTAs' clip levels) and ``benches/model_sum.sp`` (the sum node loaded by the
-comparator).
+integrators at the corner and temperature), ``benches/model_step.sp`` (the
+first integrator's response to one clock of DAC pulse),
+``benches/model_swing.sp`` (the OTAs' clip levels) and
+``benches/model_sum.sp`` (the sum node loaded by the comparator).
 
 ====================================  ===================  ========================================================
 Parameter                             Deck                 How
@@ -50,6 +51,8 @@ r2_ohm                                model_rc.sp          chord with the input 
 c2_f                                  model_rc.sp          output to virtual-ground admittance at 100 kHz
 a1_gain, gbw1_hz, pm1_deg             ota1_ac.sp           gain_db as V/V, GBW and phase margin at the loop
                                                            gain's falling crossing (``scripts/lib/loopgain.tcl``)
+integ1_step                           model_step.sp        y1's step at the pulse's start over its integral,
+                                                           see below
 ota1_gain_up, ota1_gain_down          ota1_swing.sp        gain_up_db and gain_down_db against gain0_db, as ratios
 ota1_peak_v                           ota1_swing.sp        mean of output_up_mv and -output_down_mv
 ota1_swing_v, ota2_swing_v            model_swing.sp       DC sweep of each OTA's output offset in its integrator,
@@ -85,6 +88,19 @@ and each time constant is the Elmore delay from the input node to the sum
 node, so the source's own edge drops out. ``sum_tau_s`` is the larger of the
 two, which is y1's, because y1's 12 rhigh units carry more capacitance than
 y2's 7.
+
+The step deck wires integ1 as the modulator does, with integ2, the sum and
+the comparator's input devices as its loads and the DAC driver fed by two
+kit inverters, as in ``dac.sp``. The input sits at +FS through 100 ohm a
+side, which cancels the DAC current with q high, and q then falls for one
+clock. Well after OTA1 settles, y1 follows a ramp plus a step that the zero
+resistor leaves, of weight (Rz - 1/gm) C1/T for an ideal OTA1
+(``doc/failures/pulse-response-zero.rst``). ``integ1_step`` is that step
+over the pulse's whole integral. It is read on the straight line through
+y1 at a quarter and three quarters of the clock after q falls through
+VDD/2, against y1 2 ns before that edge, and the integral is read 150 ns
+after the pulse ends. The slope of the line must come within 20% of the
+integral. The deck takes 7.5 s at ss.
 
 Without mismatch the comparator's ramp is cut to +/-4.5 mV (``span`` 4.5m,
 ``nramp`` 9), and that run gives the 1 mV delay as well. The 10 and 100 mV
@@ -150,6 +166,7 @@ c2_f                   2.004 p           2.204 p           1.805 p
 a1_gain (dB)           54.08 (34.66)     63.24 (36.02)     45.70 (33.20)
 gbw1_hz                19.03 M           18.90 M           18.24 M
 pm1_deg                71.22             70.25             73.09
+integ1_step            0.1432            0.2207            0.0548
 ota1_gain_up           0.9863            0.9863            0.9100
 ota1_gain_down         0.9924            0.9920            0.9166
 ota1_peak_v            0.1344            0.1213            0.1474
@@ -177,7 +194,10 @@ The offset and hysteresis print as -8.7e-19 V, the rounding of a flip
 between the same two ramp steps either way, so both are zero to the ramp's
 1 mV resolution. The whole script took 56 s at tt, 59 s at ss and 35 s at
 ff on one core (ngspice time, ``blocks:`` lines of the run's log), and
-``make blocks`` 59, 61 and 37 s.
+``make blocks`` 59, 61 and 37 s. With the step deck added the script takes
+67.7 s at ss and 52.0 s at ff, and ``integ1_step`` comes from those later
+runs,
+which left every other figure as the table gives it.
 
 Two figures deserve a look. The comparator's delay hardly depends on the
 overdrive: from 1 to 100 mV it moves by under 0.1%, because the SR latch

@@ -3,7 +3,8 @@
 // differential) plus the input-referred noise, and writes one bit a clock.
 // In pulse mode it opens the loop after the comparator and writes the sum
 // node's response to one clock of DAC pulse, as the difference of two
-// copies of the loop filter, one with the pulse and one without.
+// copies of the loop filter, one with the pulse and one without. In
+// integrator mode it gives the same pulse and writes y1 at every sub-step.
 module bench;
   import arguments::*;
 
@@ -15,7 +16,7 @@ module bench;
   string mode, path;
   integer substeps, clocks, seed, noise, file, n, k;
   real h, full_scale, sigma, level, amplitude1, frequency1, amplitude2, frequency2;
-  real vin, phase, step1, step2, y1_peak, y2_peak;
+  real vin, phase, step1, step2, y1_peak, y2_peak, pulse_start;
 
   function automatic real magnitude(input real x);
     return x < 0.0 ? -x : x;
@@ -88,6 +89,26 @@ module bench;
         for (k = 0; k < substeps; k = k + 1) begin
           dut.substep(k, vin);
           reference.substep(k, vin);
+        end
+      end
+    end
+
+    else if (mode == "integrator") begin
+      // Same pulse, y1 at every sub-step, timed from the q edge that starts it
+      reference.setup(substeps);
+      vin = -value("vdd_v") * (value("rsrc_ohm") + value("rin_ohm"))
+          / (value("rdac_ohm") + value("dac_ron_ohm"));
+      for (n = 0; n < clocks; n = n + 1) begin
+        dut.clock_edge(n == 1 ? 1 : 0);
+        reference.clock_edge(0);
+        if (n == 1)
+          pulse_start = n * dut.period + dut.comparator.delay;
+        for (k = 0; k < substeps; k = k + 1) begin
+          dut.substep(k, vin);
+          reference.substep(k, vin);
+          if (n >= 1)
+            $fwrite(file, "%.12e %.12e\n", n * dut.period + (k + 1) * h - pulse_start,
+                    (dut.y1 - reference.y1) / 2.0);
         end
       end
     end

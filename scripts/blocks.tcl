@@ -148,6 +148,9 @@ proc main {} {
     # OTA1: gain and loop gain in its integrator, compression, clip level
     run ota1_ac ota1_ac.sp -options $::fast
     record [ota 1 ota1_ac]
+    run step model_step.sp -options $::fast
+    record [blocks::integrator [file join $::folder step step.txt] \
+        [bench_value model_step.sp {^\.param\s+per\s*=\s*(\S+)}] $vdd]
     record [blocks::compression [run ota1_swing ota1_swing.sp -options $::fast]]
     run swing model_swing.sp -options $::fast
     record [blocks::swing 1 {*}[blocks::clip [file join $::folder swing swing1.txt]]]

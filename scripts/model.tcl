@@ -11,6 +11,7 @@ commands:
   pulse                  loop opened after the comparator, taps against (1 - z^-1)^2
   linearity              DC sweep from -1 to +1 of full scale, 41 points
   twotone                tones at bins 461 and 485 of 65536, -12 dBFS each, with noise
+  integrator             one clock of DAC pulse into the first integrator, its step weight
   steps                  the -6.02 dBFS tone at the sub-step and at half of it, over 4 seeds
 options of every command: -substeps N (32), and of the closed-loop ones
   -noise on|off, -seed N (1); the noise is on for sndr and twotone only
@@ -28,7 +29,7 @@ proc figure {name value} {
 
 proc main {arguments} {
     set arguments [lassign $arguments command]
-    if {$command ni {density sndr pulse linearity twotone steps}} {
+    if {$command ni {density sndr pulse integrator linearity twotone steps}} {
         error [usage]
     }
     if {[llength $arguments] % 2} {
@@ -55,8 +56,10 @@ proc main {arguments} {
 
     set parameters [model::read_parameters $path]
     set fit [model::fit_ota1 $parameters]
-    model::Note [format "OTA1 fitted to gbw1_hz and pm1_deg: gm %.4g S, output capacitance %.4g F" \
-        [dict get $fit gm1_s] [dict get $fit co1_f]]
+    set margin [model::PhaseMargin [model::ota1_loop_gain $parameters \
+        [dict get $fit gm1_s] [dict get $fit co1_f] [dict get $parameters gbw1_hz]]]
+    model::Note [format "OTA1 fitted to integ1_step and gbw1_hz: gm %.4g S, output capacitance %.4g F, phase margin %.1f degrees (pm1_deg %.1f)" \
+        [dict get $fit gm1_s] [dict get $fit co1_f] $margin [dict get $parameters pm1_deg]]
     set started [clock milliseconds]
     set program [model::compile $folder]
 
@@ -88,6 +91,11 @@ proc main {arguments} {
             }
             figure tap_error_pct [dict get $result tap_error_pct]
             model::Note "largest error at tap [dict get $result worst_tap]; taps scaled by least squares over the first six"
+        }
+        integrator {
+            set weight [model::integrator_step $program $parameters [file join $folder integrator.txt]]
+            figure integ1_step_model $weight
+            figure integ1_step_error_pct [expr {100.0 * ($weight / [dict get $parameters integ1_step] - 1.0)}]
         }
         linearity {
             set result [model::linearity_figures $program $parameters $folder {*}$options]

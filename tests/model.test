@@ -30,7 +30,7 @@ proc run {args} {
 # parameter file
 test model-1.1 {nominal set: every name, values in SI units} -body {
     list [dict size $nominal] [dict get $nominal rin_ohm] [dict get $nominal c1_f] [dict get $nominal tclk_s]
-} -result {38 135000.0 4.97e-11 3.90625e-7}
+} -result {39 135000.0 4.97e-11 3.90625e-7}
 
 foreach {fault message} {
     missing   {*parameters_missing.txt: missing c1_f}
@@ -60,33 +60,58 @@ test model-1.5 {comments and blank lines, trailing comment} -body {
 } -result 40.0
 
 # OTA1's fit
-# With the resistors and C1 out of the way and a1 very large, the model's
-# loop gain is gm/(s Ct (1 + s Rz Co Cvg/Ct)) with Ct = Co + Cvg. For
-# Co = Cvg = 1 pF and Rz = 5 k, tau = 2.5 ns; at 10 MHz gm = w Ct sqrt(1 +
-# (w tau)^2) = 127.2 uS and the margin is 90 - atan(w tau) = 81.08 degrees.
-set bare [dict merge $nominal {rin_ohm 1e15 rdac_ohm 1e15 rpd1_ohm 1e15 c1_f 1.0
-    a1_gain 1e12 cvg1_f 1e-12 rzero1_ohm 5e3 gbw1_hz 1e7}]
-set w [expr {2 * $pi * 1e7}]
-set wtau [expr {$w * 2.5e-9}]
-dict set bare pm1_deg [expr {90.0 - atan($wtau) * 180.0 / $pi}]
+# Known answer: gm = 300 uS and Co = 1 pF in the nominal network give the
+# step weight (Rz - k/(a gm)) C1/T and a crossing that bisection finds.
+set known [dict merge $nominal {gbw1_hz 1e6}]
+proc weight_of {parameters gm co} {
+    dict with parameters {}
+    set node [expr {1.0 + $cvg1_f / $c1_f}]
+    set k [expr {(1.0 + $co / $c1_f) * $node}]
+    return [expr {($rzero1_ohm - $k / ((1.0 + $node / $a1_gain) * $gm)) * $c1_f / $tclk_s}]
+}
+proc crossing_of {parameters gm co} {
+    set low 1e5
+    set high 1e9
+    for {set n 0} {$n < 80} {incr n} {
+        set middle [expr {sqrt($low * $high)}]
+        lassign [model::ota1_loop_gain $parameters $gm $co $middle] re im
+        if {hypot($re, $im) > 1.0} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    return $low
+}
+dict set known integ1_step [weight_of $known 300e-6 1e-12]
+dict set known gbw1_hz [crossing_of $known 300e-6 1e-12]
 
 test model-2.1 {fit of OTA1, known answer} -body {
-    set fit [model::fit_ota1 $bare]
-    list [near [dict get $fit gm1_s] [expr {$w * 2e-12 * sqrt(1 + $wtau ** 2)}] 1e-10] \
-        [near [dict get $fit co1_f] 1e-12 1e-17]
+    set fit [model::fit_ota1 $known]
+    list [near [dict get $fit gm1_s] 300e-6 1e-12] [near [dict get $fit co1_f] 1e-12 1e-17]
 } -result {ok ok}
 
-test model-2.2 {fitted loop gain crosses at gbw1_hz with pm1_deg, nominal set} -body {
+test model-2.2 {fitted loop gain crosses at gbw1_hz, nominal set} -body {
     set fit [model::fit_ota1 $nominal]
     lassign [model::ota1_loop_gain $nominal [dict get $fit gm1_s] [dict get $fit co1_f] 20e6] re im
     set lower [model::ota1_loop_gain $nominal [dict get $fit gm1_s] [dict get $fit co1_f] 10e6]
-    list [near [expr {hypot($re, $im)}] 1.0 1e-9] [near [model::PhaseMargin [list $re $im]] 72.0 1e-6] \
+    list [near [expr {hypot($re, $im)}] 1.0 1e-9] [near [dict get $fit gm1_s] 390e-6 1e-6] \
         [expr {hypot([lindex $lower 0], [lindex $lower 1]) > 1.5}]
 } -result {ok ok 1}
 
-test model-2.3 {margin out of the network's reach} -body {
-    model::fit_ota1 [dict merge $nominal {pm1_deg 30}]
-} -returnCodes error -match glob -result {pm1_deg 30 at gbw1_hz 2e+07 is out of reach*}
+test model-2.3 {a larger weight needs a smaller gm} -body {
+    set low [dict get [model::fit_ota1 [dict merge $nominal {integ1_step 0.1}]] gm1_s]
+    set high [dict get [model::fit_ota1 [dict merge $nominal {integ1_step 0.5}]] gm1_s]
+    expr {$high > 2 * $low}
+} -result 1
+
+test model-2.4 {step weight out of the network's reach} -body {
+    model::fit_ota1 [dict merge $nominal {integ1_step 0.7}]
+} -returnCodes error -match glob -result {integ1_step 0.7 is out of reach*}
+
+test model-2.5 {crossing out of the network's reach} -body {
+    model::fit_ota1 [dict merge $nominal {gbw1_hz 1e10}]
+} -returnCodes error -match glob -result {gbw1_hz 1e+10 is out of reach*}
 
 # pulse response against (1 - z^-1)^2
 test model-3.1 {ideal taps give no error} -body {
@@ -144,13 +169,13 @@ test model-4.3 {sum ratio off by 12/7 alone fails the pulse figure} -body {
 # The first integrator's zero: with tau = (Rz - 1/gm) C1 and x = tau/T, the
 # ideal loop's taps become 2 + 2.5 x, 3 + x, 4 + x, ... because y1 carries
 # the pulse's current through tau while the pulse lasts and y2 keeps what it
-# integrated of it. Rz = 2 k gives x = +0.254; Rz = 1 ohm with a slow OTA1
+# integrated of it. Rz = 2 k with a fast OTA1 gives x = +0.254; Rz = 1 ohm with a slow OTA1
 # gives x below zero, the feedthrough of a finite gm. The virtual ground
 # then moves by i/gm and Rin and Rdac take a little of the pulse, which the
 # looser tolerance allows for.
 foreach {case changes tolerance} {
-    resistor {rzero1_ohm 2000} 0.005
-    transconductance {gbw1_hz 30e6 pm1_deg 91} 0.02
+    resistor {rzero1_ohm 2000 integ1_step 0.254} 0.005
+    transconductance {integ1_step -0.2 gbw1_hz 30e6} 0.02
 } {
     test model-4.4.$case "integrator zero from the $case, ideal set otherwise" -body {
         set zero [dict merge $ideal $changes]
@@ -160,6 +185,16 @@ foreach {case changes tolerance} {
         list [near [expr {$h1 / $h2}] [expr {(2 + 2.5 * $x) / (3 + $x)}] $tolerance] \
             [near [expr {$h3 / $h2}] [expr {(4 + $x) / (3 + $x)}] $tolerance] [expr {abs($x) > 0.1}]
     } -result {ok ok 1}
+}
+
+# The model's own step weight, read as the bench reads the transistors',
+# against the weight its OTA1 was fitted to. The fit leaves out the virtual
+# ground's movement, which takes about 0.01 off at every weight.
+foreach weight {0.1 0.324} {
+    test model-4.6.$weight "integrator step weight $weight, nominal set" -body {
+        set parameters [dict merge $nominal [list integ1_step $weight]]
+        near [model::integrator_step $program $parameters [file join $scratch y1.txt]] $weight 0.015
+    } -result ok
 }
 
 # A loop delay of x T shortens the part of the pulse before the next edge:

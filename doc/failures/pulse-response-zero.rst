@@ -28,3 +28,8 @@ corner, but w follows 1/gm, which no rppd resistor tracks, so the row
 stays out of reach at the other corners until the zero tracks OTA1's gm
 (for instance a resistor set by a replica of OTA1's bias). Nothing in the
 design was changed for this note.
+
+The weights of 0.3 and 0.4 came from gm1 as the model then fitted it. The
+transistors' integrator measures 0.14 at tt and 0.22 at ss, and with gm1
+fitted to that the pulse figure reads 12% at tt and 28% at ss
+(``doc/failures/integrator-step-gm.rst``).

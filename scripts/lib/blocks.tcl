@@ -23,6 +23,7 @@ namespace eval blocks {
         a1_gain
         gbw1_hz
         pm1_deg
+        integ1_step
         ota1_gain_up
         ota1_gain_down
         ota1_peak_v
@@ -292,6 +293,47 @@ proc blocks::sum {path first second end} {
         error "$path, y2 step: $two"
     }
     return [list {*}$one {*}$two]
+}
+
+# Step weight of the first integrator after a pulse of one clock that starts
+# at edge: the jump of the straight line through y1 at a quarter and three
+# quarters of the clock, over the pulse's whole integral, read 150 ns after
+# it ends. The ideal integrator gives 0, and Rz - 1/gm gives (Rz - 1/gm) C1/T.
+proc blocks::step_weight {times y1 edge period} {
+    set rest [blocks::at $times $y1 [expr {$edge - 2e-9}]]
+    set early [blocks::at $times $y1 [expr {$edge + $period / 4.0}]]
+    set late [blocks::at $times $y1 [expr {$edge + 3.0 * $period / 4.0}]]
+    set area [expr {[blocks::at $times $y1 [expr {$edge + $period + 150e-9}]] - $rest}]
+    if {$area == 0} {
+        error "y1 does not integrate the pulse"
+    }
+    set ramp [expr {2.0 * ($late - $early) / $area}]
+    if {abs($ramp - 1.0) > 0.2} {
+        error "y1 ramps by [format %.3g $ramp] of the pulse's integral over the pulse"
+    }
+    return [expr {($early - ($late - $early) / 2.0 - $rest) / $area}]
+}
+
+# model_step.sp: the step weight after q falls through VDD/2
+proc blocks::integrator {path period vdd} {
+    set wave [wave::read $path time {q y1}]
+    set times [wave::scale $wave]
+    set q [wave::values $wave q]
+    set edge ""
+    foreach t $times value $q {
+        if {$edge eq "" && [info exists previous] && $previous >= $vdd / 2.0 && $value < $vdd / 2.0} {
+            set edge [expr {$tPrevious + ($t - $tPrevious) * ($previous - $vdd / 2.0) / ($previous - $value)}]
+        }
+        set previous $value
+        set tPrevious $t
+    }
+    if {$edge eq ""} {
+        error "$path: q never falls through [format %.4g [expr {$vdd / 2.0}]] V"
+    }
+    if {[catch {blocks::step_weight $times [wave::values $wave y1] $edge $period} weight]} {
+        error "$path: $weight"
+    }
+    return [list integ1_step $weight]
 }
 
 # Figures of each deck as the model's parameters, in SI units, with a few

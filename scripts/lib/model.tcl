@@ -2,6 +2,7 @@
 # and the figures taken from them
 
 source [file join [file dirname [info script]] spectrum.tcl]
+source [file join [file dirname [info script]] blocks.tcl]
 
 namespace eval model {
     variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
@@ -11,7 +12,7 @@ namespace eval model {
         vdd_v temp_c tclk_s rsrc_ohm
         rin_ohm rdac_ohm rpd1_ohm rzero1_ohm c1_f cvg1_f
         r2_ohm rpd2_ohm c2_f
-        a1_gain gbw1_hz pm1_deg ota1_gain_up ota1_gain_down ota1_peak_v ota1_swing_v
+        a1_gain gbw1_hz pm1_deg integ1_step ota1_gain_up ota1_gain_down ota1_peak_v ota1_swing_v
         a2_gain gbw2_hz pm2_deg ota2_swing_v
         sum_k1 sum_k2 sum_tau_s
         cmp_delay_s cmp_delay_10mv_s cmp_delay_100mv_s cmp_offset_v cmp_hysteresis_v
@@ -151,27 +152,72 @@ proc model::PhaseMargin {gain} {
     return [expr {180.0 + atan2($im, $re) * 180.0 / $pi}]
 }
 
-# OTA1's transconductance and output capacitance that give the model's loop
-# gain its unity crossing at gbw1_hz with phase margin pm1_deg. With the
-# divider b and the branch admittance Yb through C1, the loop gain is
-#   T = b / (1/a1 + (j w Co + Yb) / gm),
-# so for T = -exp(j pm) both 1/gm and Co/gm follow from one complex equation.
+# OTA1's transconductance and output capacitance. gm1 gives the model's
+# integrator the measured step weight. Well after OTA1 settles, a current i
+# into the virtual ground gives y1 = i (t/C1 + Rz - k/gm) / a, with
+#   k = (1 + Co/C1) (1 + Cvg/C1),   a = 1 + (1 + Cvg/C1)/a1,
+# so the weight is (Rz - k/(a gm)) C1/T. Co then puts the loop gain's unity
+# crossing at gbw1_hz. Co enters k, so the two are solved in turn until they
+# settle. pm1_deg is left to the network, and the runner reports the model's.
 proc model::fit_ota1 {parameters} {
     variable pi
-    set frequency [dict get $parameters gbw1_hz]
-    set margin [expr {[dict get $parameters pm1_deg] * $pi / 180.0}]
-    set w [expr {2 * $pi * $frequency}]
-    lassign [model::Ota1Network $parameters $frequency] divider branch
-    set target [list [expr {-cos($margin)}] [expr {-sin($margin)}]]
-    lassign [model::Divide $divider $target] dre dim
+    dict with parameters {}
+    set w [expr {2 * $pi * $gbw1_hz}]
+    lassign [model::Ota1Network $parameters $gbw1_hz] divider branch
+    lassign $divider dre dim
     lassign $branch bre bim
-    set inverse [expr {($dre - 1.0 / [dict get $parameters a1_gain]) / $bre}]
-    set ratio [expr {($dim - $bim * $inverse) / $w}]
-    if {$inverse <= 0 || $ratio < 0} {
-        error [format "pm1_deg %.4g at gbw1_hz %.4g is out of reach of the model's first integrator with cvg1_f %.4g and rzero1_ohm %.4g, whose only second pole is the zero resistor against the virtual ground's capacitance" \
-            [dict get $parameters pm1_deg] $frequency [dict get $parameters cvg1_f] [dict get $parameters rzero1_ohm]]
+    set node [expr {1.0 + $cvg1_f / $c1_f}]
+    set scale [expr {1.0 + $node / $a1_gain}]
+    set resistance [expr {$rzero1_ohm - $integ1_step * $tclk_s / $c1_f}]
+    if {$resistance <= 0} {
+        error [format "integ1_step %.4g is out of reach of the model's first integrator with rzero1_ohm %.4g and c1_f %.4g, whose weight stays below rzero1_ohm c1_f/tclk_s" \
+            $integ1_step $rzero1_ohm $c1_f]
     }
-    return [dict create gm1_s [expr {1.0 / $inverse}] co1_f [expr {$ratio / $inverse}]]
+    set co 0.0
+    for {set pass 0} {$pass < 50} {incr pass} {
+        set gm [expr {(1.0 + $co / $c1_f) * $node / ($scale * $resistance)}]
+        set reach [expr {($gm * hypot($dre, $dim)) ** 2 - ($gm / $a1_gain + $bre) ** 2}]
+        if {$reach <= 0} {
+            break
+        }
+        set next [expr {(sqrt($reach) - $bim) / $w}]
+        if {$next < 0} {
+            break
+        }
+        if {abs($next - $co) <= 1e-9 * $next} {
+            set co $next
+            set gm [expr {(1.0 + $co / $c1_f) * $node / ($scale * $resistance)}]
+            return [dict create gm1_s $gm co1_f $co]
+        }
+        set co $next
+    }
+    error [format "gbw1_hz %.4g is out of reach of the model's first integrator with integ1_step %.4g, cvg1_f %.4g and rzero1_ohm %.4g" \
+        $gbw1_hz $integ1_step $cvg1_f $rzero1_ohm]
+}
+
+# Step weight of the model's own first integrator, measured as the bench
+# measures the transistors'
+proc model::integrator_step {program parameters path {substeps 256}} {
+    set settings [dict create mode integrator out $path clocks 4 substeps $substeps]
+    model::run $program $parameters $settings
+    set channel [open $path r]
+    set times {0.0}
+    set y1 {0.0}
+    foreach line [split [string trim [read $channel]] "\n"] {
+        lassign $line time value
+        lappend times $time
+        lappend y1 $value
+    }
+    close $channel
+    set period [dict get $parameters tclk_s]
+    if {[lindex $times end] < 2.0 * $period} {
+        error "$path ends at [lindex $times end] s, short of two clocks"
+    }
+    # Before the pulse the model is at rest, so its first sample stands at
+    # the q edge and the record starts there.
+    set times [linsert $times 0 -$period]
+    set y1 [linsert $y1 0 0.0]
+    return [blocks::step_weight $times $y1 0.0 $period]
 }
 
 # The model's run-time arguments: every parameter, OTA1's fit and the settings
