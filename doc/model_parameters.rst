@@ -196,8 +196,7 @@ between the same two ramp steps either way, so both are zero to the ramp's
 ff on one core (ngspice time, ``blocks:`` lines of the run's log), and
 ``make blocks`` 59, 61 and 37 s. With the step deck added the script takes
 67.7 s at ss and 52.0 s at ff, and ``integ1_step`` comes from those later
-runs,
-which left every other figure as the table gives it.
+runs, which left every other figure as the table gives it.
 
 Two figures deserve a look. The comparator's delay hardly depends on the
 overdrive: from 1 to 100 mV it moves by under 0.1%, because the SR latch
