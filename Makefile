@@ -123,7 +123,7 @@ build/signoff/%/report.json: | $(LAYOUTS) build/layout/integ1.gds
 doc/datasheet/spectrum.png: doc/records/sndr_ss_sndr_spectrum.txt scripts/plot.tcl scripts/lib/plot.tcl
 	@mkdir -p $(@D)
 	$(PLOT) $< $@ -title "Spectrum of a -6.02 dBFS tone, 64k points (model, ss)" \
-	    -xlabel "Frequency (Hz)" -ylabel "Level (dBFS)" -xlog 1 -yrange {-160 0}
+	    -xlabel "Frequency (Hz)" -ylabel "Level (dBFS)" -xlog 1 -yrange "-160 0"
 
 doc/datasheet/sndr_level.png: doc/records/sndr_ss_sndr_sweep.txt scripts/plot.tcl scripts/lib/plot.tcl
 	@mkdir -p $(@D)
