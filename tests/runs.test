@@ -22,13 +22,14 @@ test runs-1.4 {a missing figure} -body {
     runs::figure [runs::figures "density = 0.75"] density_model "the model"
 } -returnCodes error -result {the model printed no figure density_model}
 
-test runs-2.1 {condition parameters come ahead of the deck's defaults} -body {
-    runs::compose "DIALOOP modulator\n.param vin_fs=0.5\n.end" /run/header.spice /run/cells.spice {vin_fs -0.5}
+# ngspice keeps the last definition, so the deck's own default must go.
+test runs-2.1 {condition parameters replace the deck's defaults} -body {
+    runs::compose "DIALOOP modulator\n.param vin_fs=0.5\n.param tclk=390.625n\n.end" /run/header.spice /run/cells.spice {vin_fs -0.5}
 } -result {* DIALOOP modulator
 .include /run/header.spice
 .param vin_fs=-0.5
 .include /run/cells.spice
-.param vin_fs=0.5
+.param tclk=390.625n
 .end}
 
 test runs-2.2 {a deck without a title line} -body {

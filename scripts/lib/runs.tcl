@@ -29,8 +29,9 @@ proc runs::figure {figures name where} {
 }
 
 # A bench deck as signoff runs it: the title, the corner's header, the
-# condition parameters ahead of the deck's own defaults, the cells, then the
-# deck without its title line.
+# condition parameters, the cells, then the deck without its title line.
+# The deck's own .param lines of those names are dropped, because ngspice
+# takes the last definition of a parameter.
 proc runs::compose {deck header netlist parameters} {
     set lines [split $deck \n]
     if {[string trim [lindex $lines 0]] eq "" || [string index [string trim [lindex $lines 0]] 0] eq "."} {
@@ -48,7 +49,12 @@ proc runs::compose {deck header netlist parameters} {
         lappend result ".param $name=$value"
     }
     lappend result ".include $netlist"
-    lappend result {*}[lrange $lines 1 end]
+    foreach line [lrange $lines 1 end] {
+        if {[regexp -nocase {^\s*\.param\s+([A-Za-z_][A-Za-z0-9_]*)\s*=} $line -> name] && [dict exists $parameters $name]} {
+            continue
+        }
+        lappend result $line
+    }
     return [join $result \n]
 }
 

@@ -23,7 +23,7 @@ The loop is a CIFF chain of two active-RC integrators (rppd resistors, cap_cmim 
 
 ## Results
 
-All figures are simulated with ngspice through `signoff`, on transistors. ota1, cmfb1 and integ1_rc, the drawn leaves of the first integrator, are simulated in every bench as extracted from their layouts (capacitance only); the other blocks are schematics with junction areas and estimated wire loads. Nothing here comes from the model, which is not built yet.
+All figures are simulated with ngspice through `signoff`, on transistors. ota1, cmfb1 and integ1_rc, the drawn leaves of the first integrator, are simulated in every bench as extracted from their layouts (capacitance only); the other blocks are schematics with junction areas and estimated wire loads. The rows marked (model) come from the real-number model on parameters that the block benches measure at the same corner, and the decimator's from its RTL and its routed layout. `doc/datasheet.md` (`make datasheet`) holds the same table with each figure's source.
 
 ### Rows of the specification
 
@@ -106,16 +106,43 @@ integ1 (OTA1, its CM loop, Rin, Rdac, the pull-downs, the zero resistors and C1)
 
 ### Transistor spectrum
 
-`make spectrum` runs the whole modulator on transistors with a -6.02 dBFS tone over 64 + 4096 clocks, beside an ideal loop of the same values at the same settings (the floor), outside CI. `doc/spectrum.rst` has the method and the runs. One record at tone phase 0, ss (1.08 V, 0 C, wcs passives), with ota1, cmfb1 and integ1_rc extracted (`signoff sim signoff/dialoop.toml spectrum spectrum_floor -j 2 --corner ss --at vdd=1.08 --at temp=0`, the command of `make spectrum CORNER=ss`, post script run by hand after the bench's time-out of the time):
+`make spectrum` runs the whole modulator on transistors with a -6.02 dBFS tone over 64 + 4096 clocks, beside an ideal loop of the same values at the same settings (the floor), outside CI. `doc/spectrum.rst` has the method and the runs, and `doc/records/` the figures. Both records are at tone phase 0, with ota1, cmfb1 and integ1_rc extracted:
 
-| Figure | Transistors, extracted core | Floor, the ideal loop |
+| Figure | tt, transistors | tt, floor | ss, transistors | ss, floor |
+|---|---|---|---|---|
+| SNDR | 70.22 dB | 68.49 dB | 75.33 dB | 68.36 dB |
+| SNR | 71.93 dB | 69.39 dB | 79.79 dB | 69.25 dB |
+| HD2 / HD3 | -79.6 / -77.0 dBc | -79.9 / -77.9 dBc | -89.1 / -77.5 dBc | -79.5 / -78.0 dBc |
+| SFDR | 72.38 dB | 70.10 dB | 77.54 dB | 69.76 dB |
+
+The tt record is `make spectrum CORNER=tt` (113 minutes on one thread). The ss record is the command of `make spectrum CORNER=ss` with its post script run by hand after the bench's time-out of the time. A single record of 4096 clocks scatters by about 1.8 dB (the ideal discrete-time loop gives 64.9 to 75.6 dB over 64 tone phases, 69.5 dB as a power mean), and both harmonics lie within 1 dB of the floor's, so these records do not resolve a distortion of the design's own below about -78 dBc. At ff the run stopped with "timestep too small" as the comparator's hold fell, so ff has no result (`signoff/pending`).
+
+### The model
+
+The real-number model (`model/`, one SystemVerilog module a block, `doc/model.rst`) runs in Icarus on parameters that `scripts/blocks.tcl` measures from the transistor block benches at the same corner, with the leaves of integ1 extracted (`doc/model_parameters.rst`). The thermal noise it injects as a seeded sequence is an estimate from .noise. In CI, the agree bench runs the model and the tran deck side by side at +/-0.5 FS at every corner, the sndr bench runs a -6.02 dBFS tone into a 64k-point FFT at ss, and the pulse bench compares the model's sampled pulse response with that of NTF = (1 - z^-1)^2.
+
+Model against transistors, each a single record at its own length:
+
+| Figure at tt | Model, 64k points, noise (`make sndr CORNER=tt`) | Transistors, 4096 points (`make spectrum CORNER=tt`) |
 |---|---|---|
-| SNDR (specification at least 66 dB, judged on the model) | 75.33 dB | 68.36 dB |
-| SNR | 79.79 dB | 69.25 dB |
-| HD2 / HD3 | -89.1 / -77.5 dBc | -79.5 / -78.0 dBc |
-| SFDR | 77.54 dB | 69.76 dB |
+| SNDR | 70.29 dB | 70.22 dB |
+| HD3 | -79.3 dBc | -77.0 dBc (at the record's floor) |
 
-A single record scatters by about 1.8 dB (the ideal discrete-time loop gives 64.9 to 75.6 dB over 64 tone phases, 69.5 dB as a power mean), and this one sits at the top of that spread, so its margin of 9.3 dB over 66 dB is partly the record's noise. HD3 at -77.5 dBc is the design's own. The same corner before ota1 and cmfb1 were drawn gave 67.9 dB (HD3 -74.8 dBc). At tt the run reached the bench's time-out and at ff it stopped with "timestep too small" as the comparator's hold fell, so neither has a result yet (`signoff/pending`).
+The model first put OTA1's gm 35% too high, because it fitted gm to the loop gain's crossing, and its HD3 at ss was then 7 dB worse than the transistors'. OTA1's gm is now fitted to the first integrator's step, measured on the extracted transistors (`doc/failures/integrator-step-gm.rst`). On the 4096-point record of the transistor spectrum the model now gives HD3 -77.8 dBc at ss against -77.5 dBc, and SNDR 71.1 dB against 75.3 dB, a difference that lies within the scatter of one record.
+
+Long runs on the model at ss, outside CI, recorded in `doc/records/` by the targets that made them:
+
+| Run | Figures |
+|---|---|
+| `make sndr CORNER=ss` | SNDR 68.41 dB, SNR 68.72 dB, SFDR 80.72 dB, HD3 -80.7 dBc, DR 85.6 dB |
+| `make linearity CORNER=ss` | density error at most 0.208 %FS from -0.8 to +0.8 FS, a gain error (the DAC drivers and the source), integral nonlinearity 0.0002 %FS |
+| `make twotone CORNER=ss` | tones at 18.01 and 18.95 kHz, -12 dBFS each: IM2 -94.6 dBc, IM3 -71.0 dBc |
+
+The pulse row is missed at tt and ss. The zero resistor in series with C1 was sized near 1/gm of OTA1 at ff, and at the other corners it leaves a proportional term in y1 that bends the first taps of the pulse response (`doc/failures/pulse-response-zero.rst`).
+
+### Decimator
+
+The sinc3 decimator by 32 (`rtl/decimator.sv`, `doc/decimator.rst`) maps each bit to +1 or -1 and gives 17-bit samples at 80 kHz with a valid strobe, exactly +/-32768 at full scale. `make decim` runs its two benches. decim_tb checks it in Icarus against a behavioural model with constant, alternating and pseudo-random streams and a reset in the middle of a run. decim_flow takes it through the kit's stock OpenROAD flow (1360 cells without fillers, 145 registers, about 2 minutes on 2 cores) and times the routed layout at the slow and fast corners, each alone, with a 5% derate. The planted logic fault moves the decimation strobe by one clock.
 
 ### Comparator and DAC
 
@@ -129,11 +156,11 @@ The comparator and DAC benches have no rows of the specification. `signoff sim s
 
 The SR latch changes a fixed delay after the clock, once the StrongARM has resolved, so clock to q hardly depends on the overdrive. The comparator's offset over 100 fixed-seed samples at tt (`signoff sim signoff/dialoop.toml comparator --corner tt --samples 100`, run before the gating NOR's pMOS were reordered, which leaves the StrongARM and its loads as they were) has a sigma of 6.23 mV (-16 to +21 mV), against the plan's 8 mV. `resistor_noise` checks that one rhigh and one rppd unit make exactly their 4kTR thermal noise in .noise (ratio 1.000 at tt and ff).
 
-Rows not met yet, parts not built yet and the open simulator stop are listed in `signoff/pending`, which `make test` prints.
+Rows not met yet, the CI time and the open simulator stop are listed in `signoff/pending`, which `make test` prints.
 
 ## Set-up and use
 
-The project needs these tools, all present on the project's machine: `signoff` (the sign-off command), ngspice 45 with the IHP SG13G2 PDK under `$PDK_ROOT`, Magic 8.3 for the layouts, Tcl 8.6 with tcllib, and GNU make. signoff runs KLayout and netgen itself, and `make pictures` needs the klayout Python module (`$PYTHON_EXE`). Only a run whose last line reads `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
+The project needs these tools, all present on the project's machine: `signoff` (the sign-off command), ngspice 45 with the IHP SG13G2 PDK under `$PDK_ROOT`, Magic 8.3 for the layouts, Icarus Verilog 13 for the model and the decimator's bench, Yosys and OpenROAD-flow-scripts under `$FLOW_HOME` for the decimator's flow, Tcl 8.6 with tcllib, and GNU make. signoff runs KLayout and netgen itself, `make pictures` needs the klayout Python module (`$PYTHON_EXE`), and `make datasheet` draws its curves with ImageMagick's `convert`. Only a run whose last line reads `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
 From a fresh clone, two commands do the set-up and the work:
 
@@ -155,8 +182,14 @@ make test                              # tcltest cases, then signoff run
 | `make pictures` | the layout pictures in `doc/layout/` | seconds |
 | `make spectrum CORNER=ss` | transistor spectrum at a -6.02 dBFS tone beside its ideal floor, outside CI (`doc/spectrum.rst`) | 1 to 3 hours on one core |
 | `make crossings` | block benches, start-up and DC transient at the crossings of the ranges, outside CI (`doc/crossings.rst`) | about 2 hours on 3 cores |
+| `make blocks CORNER=ss` | block benches at one corner and the model's parameter file, printed with its path | about a minute on one core |
+| `make sndr CORNER=ss` | the model at a -6.02 dBFS tone, 64k points, with its DR sweep, recorded in `doc/records/` | about 3 minutes on one core |
+| `make linearity CORNER=ss` | the model's density error over DC inputs from -1 to +1 FS, recorded | about 2 minutes on one core |
+| `make twotone CORNER=ss` | the model with two tones near the band edge, recorded | about 2 minutes on one core |
+| `make decim` | the decimator's Icarus bench and its stock flow | about 2 minutes on 2 cores |
+| `make datasheet` | `doc/datasheet.md` and its curves from the last signoff runs and the records (from a clean clone it runs both signoff configurations first) | seconds |
 
-The targets `blocks`, `sndr` and `datasheet` are not built yet and say so.
+`make blocks` runs at the corner's own supply and temperature only.
 
 ## Layout of the repository
 
@@ -164,8 +197,10 @@ The targets `blocks`, `sndr` and `datasheet` are not built yet and say so.
 |---|---|
 | `cells/` | one hand-written SPICE file a block; `integ1`, `integ2` and `dialoop` are levels above the leaf cells |
 | `benches/` | plain ngspice decks, one a bench, and the shared integrator fixture |
-| `scripts/` | Tcl measurements (ones-density, loop gain, input pins) and their front ends |
+| `scripts/` | Tcl measurements (ones-density, loop gain, spectrum, block parameters), the model's runner and benches, the datasheet and its plots |
+| `model/` | the real-number SystemVerilog model, one module a block |
+| `rtl/`, `flow/decimator/` | the sinc3 decimator and its stock-flow settings; its bench and behavioural model are in `benches/decim/` |
 | `tests/` | tcltest cases; `tests/cases/` holds the generator of the project's own inputs, `tests/faults/` the planted faults |
 | `layout/` | Magic Tcl scripts of the drawn leaves, their helpers in `layout/lib/`, and the script of the layout pictures |
 | `signoff/` | the configuration, the locked limits and the pending list |
-| `doc/` | the design review, the layout (`doc/layout.rst`, pictures in `doc/layout/`), the transistor spectrum (`doc/spectrum.rst`), the crossings (`doc/crossings.rst`) and short notes on each design failure (`doc/failures/`) |
+| `doc/` | the datasheet (`doc/datasheet.md`, generated), the design review, the layout (`doc/layout.rst`, pictures in `doc/layout/`), the transistor spectrum (`doc/spectrum.rst`), the crossings (`doc/crossings.rst`), the model and its parameters, the decimator, the recorded long runs (`doc/records/`) and short notes on each design failure (`doc/failures/`) |
