@@ -74,7 +74,14 @@ proc main {arguments} {
     set coreRows [datasheet::rows signoff/core.limits.toml]
 
     set records {}
+    # Tables that a record copied from its run say so on their first line.
     foreach path [lsort [glob -nocomplain doc/records/*.txt]] {
+        set channel [open $path]
+        set first [gets $channel]
+        close $channel
+        if {[string match "# generator: * copied from *" $first]} {
+            continue
+        }
         dict set records [file rootname [file tail $path]] [datasheet::record $path]
     }
 

@@ -27,7 +27,7 @@ All figures are simulated with ngspice through `signoff`, on transistors. ota1, 
 
 ### Rows of the specification
 
-Each figure is the worst over the corners and conditions that its row names, from `signoff run signoff/dialoop.toml` as `make test` runs it, on a clean clone of commit ad51e34 with an empty HOME (`.ci/run`, exit 0, 36 minutes on 8 cores shared with one spectrum run; last lines `SIGNOFF PASS core` and `SIGNOFF OPEN dialoop`, open only for the pending rows of the model and decimator). The core row of `signoff/core.toml` is the last line of the table and is extracted. The corners are tt (1.2 V, 27 C), ss (1.08 V, 0 C, resistors and capacitors wcs) and ff (1.32 V, 70 C, bcs), and the rows add the supply and temperature ends where the specification asks for them. Mismatch rows use 20 fixed-seed samples. The margin is to the limit, in dB for gains, degrees for phase and percent of the limit otherwise.
+Each figure is the worst over the corners and conditions that its row names, from `signoff run signoff/dialoop.toml` as `make test` runs it, on a clean clone of commit 7ad7bdf with an empty HOME (`.ci/run`, 65 minutes on 8 cores). That run ended `SIGNOFF PASS core` and `SIGNOFF FAIL dialoop`, and `.ci/run` failed. Every row but two held. model_pulse_response is missed and pending. model_agree gave no value at vin_fs = -0.5, because the model benches' copy of the tran deck kept the deck's own default of vin_fs after the condition's, ngspice took the last definition, and the tran post script refused the wrong input pins. With that fixed (commit after 7ad7bdf), `signoff sim signoff/dialoop.toml agree -j 3 --corner tt,ss,ff --at vin_fs=-0.5` gave 0.0362, 0.0364 and 0.0364 %FS, so the row's worst over all six runs is the 0.3634 %FS of the CI run at ss, +0.5. The whole of CI has not been run again after the fix. The core row of `signoff/core.toml` is the last line of the table and is extracted. The corners are tt (1.2 V, 27 C), ss (1.08 V, 0 C, resistors and capacitors wcs) and ff (1.32 V, 70 C, bcs), and the rows add the supply and temperature ends where the specification asks for them. Mismatch rows use 20 fixed-seed samples. The margin is to the limit, in dB for gains, degrees for phase and percent of the limit otherwise. The planted faults (the swapped CM sense gates, the seven-unit Rsum1 and the decimator's early strobe in signoff/dialoop.toml, the swapped pair drains in signoff/core.toml) were all caught.
 
 | Row | Limit | Worst | Where | Margin | Bench |
 |---|---|---|---|---|---|
@@ -38,51 +38,53 @@ Each figure is the worst over the corners and conditions that its row names, fro
 | ota2_cm: OTA2 output common mode from mid-supply (transistors) | ≤ 30 mV | 0.234681 | ss vin_fs=0.5 | 29.8 (99%) | tran |
 | ota1_well: OTA1 load n-well below VDD (transistors) | ≤ 350 mV | 101.905 | ff vin_fs=0.5 | 248 (71%) | tran |
 | ota2_well: OTA2 load n-well below VDD (transistors) | ≤ 350 mV | 176.509 | ss vin_fs=-0.5 | 173 (50%) | tran |
-| ota1_tail: OTA1 tail VDS minus VDSAT (transistors) | ≥ 0 mV | 97.4344 | ss vin_fs=-0.5 | 97.4 (nan%) | tran |
-| ota2_tail: OTA2 tail VDS minus VDSAT (transistors) | ≥ 0 mV | 34.6605 | ss vin_fs=0.5 | 34.7 (nan%) | tran |
+| ota1_tail: OTA1 tail VDS minus VDSAT (transistors) | ≥ 0 mV | 97.4344 | ss vin_fs=-0.5 | 97.4 | tran |
+| ota2_tail: OTA2 tail VDS minus VDSAT (transistors) | ≥ 0 mV | 34.6605 | ss vin_fs=0.5 | 34.7 | tran |
 | ota1_cm_mc: OTA1 output common mode from mid-supply, mismatch (transistors) | ≤ 30 mV | 3.66592 | tt sample 17 | 26.3 (88%) | startup |
 | ota2_cm_mc: OTA2 output common mode from mid-supply, mismatch (transistors) | ≤ 30 mV | 3.56672 | tt sample 4 | 26.4 (88%) | startup |
 | ota1_well_mc: OTA1 load n-well below VDD, mismatch (transistors) | ≤ 350 mV | 126.524 | tt sample 7 | 223 (64%) | startup |
 | ota2_well_mc: OTA2 load n-well below VDD, mismatch (transistors) | ≤ 350 mV | 174.799 | tt sample 12 | 175 (50%) | startup |
-| ota1_tail_mc: OTA1 tail VDS minus VDSAT, mismatch (transistors) | ≥ 0 mV | 177.74 | tt sample 20 | 178 (nan%) | startup |
-| ota2_tail_mc: OTA2 tail VDS minus VDSAT, mismatch (transistors) | ≥ 0 mV | 158.065 | tt sample 2 | 158 (nan%) | startup |
-| ota1_startup: OTA1 common mode within 30 mV after the supply ramp (transistors) | ≤ 10 us | 1.17118 | ss temp=0 | 8.83 (88%) | startup |
-| ota2_startup: OTA2 common mode within 30 mV after the supply ramp (transistors) | ≤ 10 us | 3.15031 | ss temp=0 | 6.85 (68%) | startup |
-| cm1_pm: OTA1 common-mode loop phase margin (transistors) | ≥ 45 deg | 57.4909 | ff temp=0 vdd=1.32 | 12.5 (28%) | cm_loop |
-| cm2_pm: OTA2 common-mode loop phase margin (transistors) | ≥ 45 deg | 77.1027 | ss temp=0 vdd=1.32 | 32.1 (71%) | cm_loop |
-| ota1_gain: OTA1 open-loop DC gain with its resistive loads | ≥ 30 dB | 33.1989 | ff temp=70 vdd=1.32 | 3.2 (11%) | ota1_ac |
+| ota1_tail_mc: OTA1 tail VDS minus VDSAT, mismatch (transistors) | ≥ 0 mV | 177.7402 | tt sample 20 | 178 | startup |
+| ota2_tail_mc: OTA2 tail VDS minus VDSAT, mismatch (transistors) | ≥ 0 mV | 158.0655 | tt sample 2 | 158 | startup |
+| ota1_startup: OTA1 common mode within 30 mV after the supply ramp (transistors) | ≤ 10 us | 1.171185 | ss temp=0 | 8.83 (88%) | startup |
+| ota2_startup: OTA2 common mode within 30 mV after the supply ramp (transistors) | ≤ 10 us | 3.150315 | ss temp=0 | 6.85 (68%) | startup |
+| cm1_pm: OTA1 common-mode loop phase margin (transistors) | ≥ 45 deg | 57.4909 | ff temp=0 vdd=1.32 | 12.5 deg | cm_loop |
+| cm2_pm: OTA2 common-mode loop phase margin (transistors) | ≥ 45 deg | 77.1027 | ss temp=0 vdd=1.32 | 32.1 deg | cm_loop |
+| ota1_gain: OTA1 open-loop DC gain with its resistive loads | ≥ 30 dB | 33.1989 | ff temp=70 vdd=1.32 | 3.2 dB | ota1_ac |
 | ota1_gbw: OTA1 unity-gain bandwidth with its loads | ≥ 13 MHz | 16.0469 | ss temp=70 vdd=1.08 | 3.05 (23%) | ota1_ac |
-| ota1_pm: OTA1 phase margin in its feedback network | ≥ 55 deg | 68.9498 | ss temp=0 vdd=1.32 | 13.9 (25%) | ota1_ac |
-| ota2_pm: OTA2 phase margin in its feedback network | ≥ 45 deg | 86.3732 | ff temp=0 vdd=1.32 | 41.4 (92%) | ota2_ac |
-| noise: Input-referred noise, 20 Hz to 20 kHz, estimated from .noise | ≤ 25 uVrms | 21.8628 | ss temp=70 vdd=1.08 | 3.14 (13%) | noise |
-| Ones-density, model against transistors | | fail there is no [[bench]] named agree yet | | | |
-| SNDR at -6.02 dBFS, 64k-point FFT (model) | | fail there is no [[bench]] named sndr yet | | | |
-| Dynamic range (model) | | fail there is no [[bench]] named sndr yet | | | |
-| Decimator bench mismatches against its model | | fail there is no [[bench]] named decim_tb yet | | | |
-| Decimator outputs unknown after reset (Icarus) | | fail there is no [[bench]] named decim_tb yet | | | |
-| Decimator setup slack, slow corner, 5% derate | | fail there is no [[bench]] named decim_flow yet | | | |
-| Decimator hold slack, slow corner, 5% derate | | fail there is no [[bench]] named decim_flow yet | | | |
-| Decimator setup slack, fast corner, 5% derate | | fail there is no [[bench]] named decim_flow yet | | | |
-| Decimator hold slack, fast corner, 5% derate | | fail there is no [[bench]] named decim_flow yet | | | |
-| Decimator detailed-route violations | | fail there is no [[bench]] named decim_flow yet | | | |
+| ota1_pm: OTA1 phase margin in its feedback network | ≥ 55 deg | 68.9498 | ss temp=0 vdd=1.32 | 13.9 deg | ota1_ac |
+| ota2_pm: OTA2 phase margin in its feedback network | ≥ 45 deg | 86.3732 | ff temp=0 vdd=1.32 | 41.4 deg | ota2_ac |
+| noise: Input-referred noise, 20 Hz to 20 kHz, estimated from .noise | ≤ 25 uVrms | 21.86276 | ss temp=70 vdd=1.08 | 3.14 (13%) | noise |
+| model_agree: Ones-density, model against transistors | ≤ 1 %FS | 0.3634 | ss vin_fs=0.5 | 0.637 (64%) | agree (see below) |
+| sndr: SNDR at -6.02 dBFS, 64k-point FFT (model) | ≥ 66 dB | 68.4103 | ss | 2.41 dB | sndr |
+| dr: Dynamic range (model) | ≥ 72 dB | 85.6419 | ss | 13.6 dB | sndr |
+| sfdr: SFDR at -6.02 dBFS (model) (stretch) | ≥ 80 dB | 80.7205 | ss | 0.72 dB | sndr |
+| decim_bench: Decimator bench mismatches against its model | ≤ 0  | 0 | tt | 0 | decim_tb |
+| decim_reset: Decimator outputs unknown after reset (Icarus) | ≤ 0  | 0 | tt | 0 | decim_tb |
+| decim_setup_slow: Decimator setup slack, slow corner, 5% derate | ≥ 0 ns | 19.076 | tt | 19.1 | decim_flow |
+| decim_hold_slow: Decimator hold slack, slow corner, 5% derate | ≥ 0 ns | 0.523 | tt | 0.523 | decim_flow |
+| decim_setup_fast: Decimator setup slack, fast corner, 5% derate | ≥ 0 ns | 19.609 | tt | 19.6 | decim_flow |
+| decim_hold_fast: Decimator hold slack, fast corner, 5% derate | ≥ 0 ns | 0.192 | tt | 0.192 | decim_flow |
+| decim_route: Decimator detailed-route violations | ≤ 0  | 0 | tt | 0 | decim_flow |
 | dac_timing: Sigma of the clock-to-DAC delay over the last 256 clocks (transistors) | ≤ 50 ps | 9.38 | ss vin_fs=0.5 | 40.6 (81%) | tran |
-| ota1_pair_tone: OTA1 input pair VDS at the peaks of a -6.02 dBFS tone (transistors) | ≥ 100 mV | 202.414 | ff cmp_offset=-0.02 | 102 (102%) | tone |
-| ota2_pair_tone: OTA2 input pair VDS at the peaks of a -6.02 dBFS tone (transistors) | ≥ 100 mV | 216.119 | ff cmp_offset=0.02 | 116 (116%) | tone |
-| ota1_compression: OTA1 gain change from rest to the y1 peak of a -6.02 dBFS tone (transistors) | ≤ 1 dB | 0.819 | ff temp=70 vdd=1.32 | 0.181 (18%) | ota1_swing |
-| ota1_gain_mc: OTA1 open-loop DC gain with its loads, mismatch (transistors) | ≥ 30 dB | 34.4166 | tt sample 9 | 4.42 (15%) | ota1_ac |
-| ota2_tail_cm1_low: OTA2 tail VDS minus VDSAT with OTA1's output CM 34 mV low (transistors) | ≥ 0 mV | 63.6217 | ss temp=0 vdd=1.08 | 63.6 (nan%) | cm_low |
-| ota2_gain: OTA2 open-loop DC gain with its loads (transistors) | ≥ 30 dB | 33.9033 | ss temp=70 vdd=1.32 | 3.9 (13%) | ota2_ac |
-| 1.3e+03: OTA1 common-mode loop DC gain, | T | at 100 Hz (transistors) | ≥ 30 | 1330.12 | ff temp=70 vdd=1.08 |
-| 782: OTA2 common-mode loop DC gain, | T | at 100 Hz (transistors) | ≥ 30 | 811.569 | ff temp=70 vdd=1.08 |
-| ota1_well_startup: OTA1 deepest n-well drop after the supply ramp (transistors) | ≤ 350 mV | 270.705 | ff temp=70 | 79.3 (23%) | startup |
-| ota2_well_startup: OTA2 deepest n-well drop after the supply ramp (transistors) | ≤ 350 mV | 212.065 | ff temp=70 | 138 (39%) | startup |
-| ota1_well_overload: OTA1 deepest n-well drop, input at +/-1.25 FS (transistors) | ≤ 350 mV | 153.171 | ff temp=0 | 197 (56%) | overload |
+| ota1_pair_tone: OTA1 input pair VDS at the peaks of a -6.02 dBFS tone (transistors) | ≥ 100 mV | 202.4139 | ff cmp_offset=-0.02 | 102 (102%) | tone |
+| ota2_pair_tone: OTA2 input pair VDS at the peaks of a -6.02 dBFS tone (transistors) | ≥ 100 mV | 216.1186 | ff cmp_offset=0.02 | 116 (116%) | tone |
+| ota1_compression: OTA1 gain change from rest to the y1 peak of a -6.02 dBFS tone (transistors) | ≤ 1 dB | 0.819 | ff temp=70 vdd=1.32 | 0.181 dB | ota1_swing |
+| ota1_gain_mc: OTA1 open-loop DC gain with its loads, mismatch (transistors) | ≥ 30 dB | 34.4166 | tt sample 9 | 4.42 dB | ota1_ac |
+| ota2_tail_cm1_low: OTA2 tail VDS minus VDSAT with OTA1's output CM 34 mV low (transistors) | ≥ 0 mV | 63.62174 | ss temp=0 vdd=1.08 | 63.6 | cm_low |
+| ota2_gain: OTA2 open-loop DC gain with its loads (transistors) | ≥ 30 dB | 33.9033 | ss temp=70 vdd=1.32 | 3.9 dB | ota2_ac |
+| cm1_gain: OTA1 common-mode loop DC gain, \|T\| at 100 Hz (transistors) | ≥ 30  | 1330.117 | ff temp=70 vdd=1.08 | 1.3e+03 (4334%) | cm_loop |
+| cm2_gain: OTA2 common-mode loop DC gain, \|T\| at 100 Hz (transistors) | ≥ 30  | 811.5689 | ff temp=70 vdd=1.08 | 782 (2605%) | cm_loop |
+| ota1_well_startup: OTA1 deepest n-well drop after the supply ramp (transistors) | ≤ 350 mV | 270.7053 | ff temp=70 | 79.3 (23%) | startup |
+| ota2_well_startup: OTA2 deepest n-well drop after the supply ramp (transistors) | ≤ 350 mV | 212.0649 | ff temp=70 | 138 (39%) | startup |
+| ota1_well_overload: OTA1 deepest n-well drop, input at +/-1.25 FS (transistors) | ≤ 350 mV | 153.1709 | ff temp=0 | 197 (56%) | overload |
 | ota2_well_overload: OTA2 deepest n-well drop, input at +/-1.25 FS (transistors) | ≤ 350 mV | 183.671 | ss temp=70 | 166 (48%) | overload |
-| ota1_well_limit: OTA1 n-well drop with its error amplifier at its limit (transistors) | ≤ 350 mV | 291.825 | ss temp=70 vdd=1.32 | 58.2 (17%) | cm_loop |
-| ota2_well_limit: OTA2 n-well drop with its error amplifier at its limit (transistors) | ≤ 350 mV | 290.785 | ss temp=70 vdd=1.32 | 59.2 (17%) | cm_loop |
-| ota1_cm_mc_hot: OTA1 output common mode from mid-supply, mismatch, 70 C (transistors) | ≤ 30 mV | 3.5378 | ss temp=70 sample 16 | 26.5 (88%) | cm_op |
-| ota2_cm_mc_hot: OTA2 output common mode from mid-supply, mismatch, 70 C (transistors) | ≤ 30 mV | 4.81213 | ff temp=70 sample 7 | 25.2 (84%) | cm_op |
-| ota1_gain: OTA1 open-loop DC gain with its resistive loads, extracted integ1 | ≥ 30 dB | 33.14 | ff temp=70 vdd=1.32 | 3.14 (10%) | integ1_ac |
+| ota1_well_limit: OTA1 n-well drop with its error amplifier at its limit (transistors) | ≤ 350 mV | 291.8247 | ss temp=70 vdd=1.32 | 58.2 (17%) | cm_loop |
+| ota2_well_limit: OTA2 n-well drop with its error amplifier at its limit (transistors) | ≤ 350 mV | 290.7852 | ss temp=70 vdd=1.32 | 59.2 (17%) | cm_loop |
+| ota1_cm_mc_hot: OTA1 output common mode from mid-supply, mismatch, 70 C (transistors) | ≤ 30 mV | 3.537796 | ss temp=70 sample 16 | 26.5 (88%) | cm_op |
+| ota2_cm_mc_hot: OTA2 output common mode from mid-supply, mismatch, 70 C (transistors) | ≤ 30 mV | 4.812135 | ff temp=70 sample 7 | 25.2 (84%) | cm_op |
+| model_pulse_response: Sampled pulse response against (1 - z^-1)^2, worst of the first six taps (model) | ≤ 5 % | 28.3239 (missed) | ss | -23.3 (-466%) | pulse |
+| ota1_gain: OTA1 open-loop DC gain with its resistive loads, extracted integ1 | ≥ 30 dB | 33.14 | ff temp=70 vdd=1.32 | 3.14 dB | integ1_ac |
 
 Power is the row with the least margin: 88.4 uW at tt against 95 uW (7%), up from 81.7 uW before OTA1's cross-pair sinks became six unit fingers and the core was extracted; it misses the 20% aim. The noise figure is an estimate from .noise of the integrator with the DAC static, because ngspice has no periodic noise analysis. The rows at the crossings of the ranges that the corners leave out (ss at 70 C, ff at 1.08 V, and the passives against the transistors) are in `doc/crossings.rst` (`make crossings`): every row is met there, and OTA1's gain keeps 2.64 dB at ff transistors with wcs passives, 70 C, 1.32 V.
 
