@@ -5,9 +5,10 @@ The pulse bench opens the model's loop after the comparator, feeds one
 clock of DAC pulse and samples the sum node at the following clock edges.
 For NTF = (1 - z^-1)^2 with an NRZ DAC those samples must follow 2, 3, 4,
 5, ... after one common scale. On the parameters that the block benches
-measure, the first six taps miss that line by 17% at ff, 29% at tt and 46%
-at ss, always worst at the first tap, so the row of 5% per tap is missed
-at every corner.
+measure, the first six taps first missed that line by 17% at ff, 29% at tt
+and 46% at ss, always worst at the first tap. With OTA1's gm fitted to the
+integrator's measured step (last paragraph) they miss it by 3.5% at ff, 12%
+at tt and 28% at ss, so the row of 5% per tap is missed at tt and ss.
 
 The cause is the zero resistor in series with C1. It was sized near 1/gm
 of OTA1 at its lowest gm (ff, 70 C) to cancel the feedthrough of the
@@ -19,13 +20,13 @@ taps become 2 + 2.5 w, then n + 1 + w. Rescaling the sum's two resistors
 can take up the constant w of the later taps but not the extra 1.5 w of
 the first, which leaves about 20% at tt.
 
-The model puts the SNDR cost of the bent loop at about 0.4 dB at tt (69.3
-dB against 69.7 dB for the ideal loop), but at ss, where the wcs passives
-also move the loop's zero, the model's HD3 rises to -70 dBc and its SNDR
-to 66.4 dB, a sliver over the specification's 66 dB. A direct path from
+With the first fit the model put the SNDR at 69.3 dB at tt (69.7 dB for the
+ideal loop) and at 66.4 dB at ss, where its HD3 rose to -70 dBc. With the
+measured step it gives 70.3 dB at tt and 68.4 dB at ss (HD3 -80.7 dBc),
+``make sndr``. A direct path from
 the DAC to the sum node could take out the first tap's excess at one
 corner, but w follows 1/gm, which no rppd resistor tracks, so the row
-stays out of reach at the other corners until the zero tracks OTA1's gm
+would still be missed at the other corners until the zero tracks OTA1's gm
 (for instance a resistor set by a replica of OTA1's bias). Nothing in the
 design was changed for this note.
 
