@@ -37,8 +37,9 @@ stands in ``signoff/pending``.
      - Rsum1/Rsum2 = tau2/(1.5 T) = 1.71 with the larger resistor on y1, built
        as 12 and 7 units of one 33.4 k rhigh resistor.
      - ``tran.density_error_pct`` at both DC inputs (rows function_tt and
-       density_error). The pulse response of the model against (1 - z^-1)^2
-       comes with the model (pending).
+       density_error), the row model_pulse_response (missed at tt and ss
+       because of the zero resistor, pending), and the planted fault of a
+       seven-unit Rsum1, which the model's SNDR row catches.
    * - 2
      - With megohm sum resistors the resistors' own capacitance puts 40 to 85
        ns on the sum node, beyond the whole 0.1 T delay budget.
@@ -96,8 +97,8 @@ stands in ``signoff/pending``.
        resistors against pull-downs (0.46 VDD), and the pairs are sized for 86
        mV of tail margin at ss, 1.08 V, 0 C.
      - ``tran.tail1_margin_mv`` and ``tran.tail2_margin_mv`` at every corner
-       and over the mismatch run. The run with OTA1's CM forced 30 mV low is
-       not built yet (pending).
+       and over the mismatch run, and ``cm_low.tail2_margin_mv`` with OTA1's CM
+       forced low (row ota2_tail_cm1_low).
    * - 8
      - The pull-ups raise OTA1's noise gain to about 2, which eats most of the
        noise margin.

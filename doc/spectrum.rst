@@ -82,8 +82,8 @@ bins 4 to 10, HD2 bins 11 to 17 and HD3 bins 18 to 24.
    * - density
      - share of ones over the 4096 analysed clocks
 
-The same procedure takes a plain file of bits, one a line, which the model
-will write. ``tclsh scripts/spectrum.tcl reference -phases K`` runs the
+The same procedure takes a plain file of bits, one a line, as the model
+writes them. ``tclsh scripts/spectrum.tcl reference -phases K`` runs the
 ideal discrete-time loop (two delaying integrators, gains 2 and 1 into a
 sign quantiser, NTF = (1 - z^-1)^2) with the same tone and analysis.
 
