@@ -130,7 +130,7 @@ Model against transistors, each a single record at its own length:
 | SNDR | 70.29 dB | 70.22 dB |
 | HD3 | -79.3 dBc | -77.0 dBc (at the record's floor) |
 
-The model first put OTA1's gm 35% too high, because it fitted gm to the loop gain's crossing, and its HD3 at ss was then 7 dB worse than the transistors'. OTA1's gm is now fitted to the first integrator's step, measured on the extracted transistors (`doc/failures/integrator-step-gm.rst`). On the 4096-point record of the transistor spectrum the model now gives HD3 -77.8 dBc at ss against -77.5 dBc, and SNDR 71.1 dB against 75.3 dB, a difference that lies within the scatter of one record.
+The model first put OTA1's gm 35% too high, because it fitted gm to the loop gain's crossing, and its HD3 at ss was then 7 dB worse than the transistors'. OTA1's gm is now fitted to the first integrator's step, measured on the extracted transistors (`doc/failures/integrator-step-gm.rst`). On a 4096-point record under the transistor spectrum's conditions (bin 7, 64 settling clocks, no noise), run on the model through the runner's library by a script outside the project and not committed, the model now gives HD3 -77.8 dBc at ss against the transistors' -77.5 dBc, and SNDR 71.1 dB against 75.3 dB, a difference within the scatter of one record (model figures; `doc/failures/integrator-step-gm.rst`).
 
 Long runs on the model at ss, outside CI, recorded in `doc/records/` by the targets that made them:
 
@@ -144,7 +144,7 @@ The pulse row is missed at tt and ss. The zero resistor in series with C1 was si
 
 ### Decimator
 
-The sinc3 decimator by 32 (`rtl/decimator.sv`, `doc/decimator.rst`) maps each bit to +1 or -1 and gives 17-bit samples at 80 kHz with a valid strobe, exactly +/-32768 at full scale. `make decim` runs its two benches. decim_tb checks it in Icarus against a behavioural model with constant, alternating and pseudo-random streams and a reset in the middle of a run. decim_flow takes it through the kit's stock OpenROAD flow (1360 cells without fillers, 145 registers, about 2 minutes on 2 cores) and times the routed layout at the slow and fast corners, each alone, with a 5% derate. The planted logic fault moves the decimation strobe by one clock.
+The sinc3 decimator by 32 (`rtl/decimator.sv`, `doc/decimator.rst`) maps each bit to +1 or -1 and gives 17-bit samples at 80 kHz with a valid strobe, exactly +/-32768 at full scale. `make decim` runs its two benches. decim_tb checks it in Icarus against a behavioural model with constant, alternating and pseudo-random streams and a reset in the middle of a run. decim_flow takes it through the kit's stock OpenROAD flow (1360 cells without fillers, 145 registers, about 2 minutes on 2 cores, from the routed layout of `make decim`) and times the routed layout at the slow and fast corners, each alone, with a 5% derate. The planted logic fault moves the decimation strobe by one clock.
 
 ### Comparator and DAC
 
