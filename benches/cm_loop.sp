@@ -3,6 +3,10 @@ Common-mode loops of both integrators by Tian's method at the wells
 * bench inductors, resonance near 1 Hz across C1 and 4 Hz across C2
 .param inductor1=1G
 .param inductor2=1G
+* KLU factors the extracted integrators about three times faster than the
+* default solver; noopiter skips the plain Newton attempt, which failed at
+* the integrators' operating points where it was looked at.
+.options klu noopiter
 .include benches/integrators.spice
 
 .control

@@ -1,7 +1,8 @@
 Input-referred noise of the first integrator, estimated from .noise
 
-* KLU breaks .noise
-.options sparse
+* KLU breaks .noise. noopiter skips the plain Newton attempt, which fails at
+* this operating point and at ff sends it to source stepping for a minute.
+.options sparse noopiter
 
 * bench inductors, resonance near 1 Hz across C1
 * C2 gets only 1 H, as in the OTA1 bench, so that y2 stays quiet in the band and the

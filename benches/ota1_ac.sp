@@ -6,6 +6,10 @@ OTA1 in its integrator: own gain, loop gain by Tian's method
 * crossing is read, integ2 still integrates.
 .param inductor1=1G
 .param inductor2=1
+* KLU factors the extracted integrators about three times faster than the
+* default solver; noopiter skips the plain Newton attempt, which failed at
+* the integrators' operating points where it was looked at.
+.options klu noopiter
 .include benches/integrators.spice
 
 .control

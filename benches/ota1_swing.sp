@@ -3,6 +3,10 @@ OTA1 in its integrator: own gain at rest and at the steady y1 peak of a -6.02 dB
 * bench inductors as in ota1_ac
 .param inductor1=1G
 .param inductor2=1
+* KLU factors the extracted integrators about three times faster than the
+* default solver; noopiter skips the plain Newton attempt, which failed at
+* the integrators' operating points where it was looked at.
+.options klu noopiter
 .include benches/integrators.spice
 
 * y1 held at its steady peak, which scales with VDD: 150 mV differential at

@@ -3,6 +3,7 @@
 
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
+source [file join $here lib files.tcl]
 source [file join $here lib blocks.tcl]
 source [file join $here lib loopgain.tcl]
 
@@ -13,27 +14,14 @@ proc environment {name {empty 0}} {
     return $::env($name)
 }
 
-proc slurp {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-proc spit {path text} {
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-}
-
 # One deck in its own folder under the run folder, composed as signoff
 # composes its benches. Returns the figures it printed. The deck fails on a
 # non-zero exit, a stop of the simulator or a failed operating-point check.
 proc run {name deck args} {
     set folder [file join $::folder $name]
     file mkdir $folder
-    spit [file join $folder run.sp] \
-        [blocks::compose [slurp [file join $::root benches $deck]] $::header $::netlist {*}$args]
+    files::write [file join $folder run.sp] \
+        [blocks::compose [files::read [file join $::root benches $deck]] $::header $::netlist {*}$args]
 
     set start [clock milliseconds]
     set status [catch {
@@ -42,8 +30,8 @@ proc run {name deck args} {
     set seconds [expr {([clock milliseconds] - $start) / 1000.0}]
     lappend ::times $name $seconds
 
-    set log [slurp [file join $folder run.log]]
-    set errors [slurp [file join $folder run.err]]
+    set log [files::read [file join $folder run.log]]
+    set errors [files::read [file join $folder run.err]]
     set figures [blocks::figures $log]
     if {[dict exists $figures op_ok]} {
         foreach value [dict get $figures op_ok] {
@@ -68,7 +56,8 @@ proc run {name deck args} {
     return $figures
 }
 
-# Options for the decks of the integrators. KLU factors their extracted
+# Options for the model's own decks of the integrators, which the signoff
+# benches of the integrators also set. KLU factors their extracted
 # netlists about three times faster than the default solver, and noopiter
 # goes straight to gmin stepping. The first plain Newton attempt usually
 # failed there, and at ff it left the noise deck's operating point to source
@@ -77,7 +66,7 @@ set fast "klu noopiter"
 
 # Value that a bench sets on the one line matching pattern
 proc bench_value {deck pattern} {
-    set text [slurp [file join $::root benches $deck]]
+    set text [files::read [file join $::root benches $deck]]
     set values [regexp -all -inline -line -nocase $pattern $text]
     if {[llength $values] != 2} {
         error "benches/$deck: expected one line matching '$pattern'"
@@ -146,17 +135,17 @@ proc main {} {
     record [blocks::passives [run rc model_rc.sp -options $::fast]]
 
     # OTA1: gain and loop gain in its integrator, compression, clip level
-    run ota1_ac ota1_ac.sp -options $::fast
+    run ota1_ac ota1_ac.sp
     record [ota 1 ota1_ac]
     run step model_step.sp -options $::fast
     record [blocks::integrator [file join $::folder step step.txt] \
         [bench_value model_step.sp {^\.param\s+per\s*=\s*(\S+)}] $vdd]
-    record [blocks::compression [run ota1_swing ota1_swing.sp -options $::fast]]
+    record [blocks::compression [run ota1_swing ota1_swing.sp]]
     run swing model_swing.sp -options $::fast
     record [blocks::swing 1 {*}[blocks::clip [file join $::folder swing swing1.txt]]]
 
     # OTA2
-    run ota2_ac ota2_ac.sp -options $::fast
+    run ota2_ac ota2_ac.sp
     record [ota 2 ota2_ac]
     record [blocks::swing 2 {*}[blocks::clip [file join $::folder swing swing2.txt]]]
 
@@ -191,11 +180,11 @@ proc main {} {
     # DAC drivers into Rdac, and the noise with the deck's own sparse solver,
     # because KLU breaks .noise
     record [blocks::dac [run dac dac.sp -append $::dac_edges]]
-    record [blocks::noise [run noise noise.sp -options noopiter]]
+    record [blocks::noise [run noise noise.sp]]
 
     # parameter file, saying which cells were simulated as extracted
     set where [expr {$seed eq "" ? "" : ", mismatch seed $seed"}]
-    set extracted [lmap {line cell} [regexp -all -inline -line {^\* (\S+), extracted} [slurp $::netlist]] {set cell}]
+    set extracted [lmap {line cell} [regexp -all -inline -line {^\* (\S+), extracted} [files::read $::netlist]] {set cell}]
     if {[llength $extracted]} {
         set cells "Cells extracted from their layouts: [join $extracted {, }]; the others are schematics."
     } else {

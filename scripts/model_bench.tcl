@@ -3,6 +3,8 @@
 
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
+source [file join $here lib files.tcl]
+source [file join $here lib blocks.tcl]
 source [file join $here lib runs.tcl]
 source [file join $here lib density.tcl]
 
@@ -22,25 +24,12 @@ proc environment {name} {
 # One step's command in its own log; stdout is returned
 proc step {name log args} {
     set status [catch {exec {*}$args >$log 2>@1} message]
-    set text [read_file $log]
+    set text [files::read $log]
     if {$status} {
         puts stderr [join [lrange [split [string trimright $text] \n] end-15 end] \n]
         error "$name failed, see $log"
     }
     return $text
-}
-
-proc read_file {path} {
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-proc write_file {path text} {
-    set channel [open $path w]
-    puts $channel $text
-    close $channel
 }
 
 # The block benches write parameters.txt into the run folder
@@ -67,15 +56,15 @@ proc model {folder parameters command args} {
 proc transistors {folder vin} {
     set dir [file join $folder tran]
     file mkdir $dir
-    set deck [read_file [file join $::root benches tran.sp]]
-    write_file [file join $dir run.sp] \
-        [runs::compose $deck [environment SIGNOFF_HEADER] [environment SIGNOFF_NETLIST] [list vin_fs $vin]]
+    set deck [files::read [file join $::root benches tran.sp]]
+    files::write [file join $dir run.sp] \
+        [blocks::compose $deck [environment SIGNOFF_HEADER] [environment SIGNOFF_NETLIST] -params [list vin_fs $vin]]
     set log [file join $dir run.log]
     set previous [pwd]
     cd $dir
     set status [catch {exec ngspice -b run.sp >$log 2>@1} message]
     cd $previous
-    set errors [runs::log_errors [read_file $log]]
+    set errors [runs::log_errors [files::read $log]]
     if {$status || [llength $errors]} {
         puts stderr [join [lrange $errors 0 4] \n]
         error "the tran deck failed, see $log"

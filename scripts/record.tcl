@@ -3,6 +3,7 @@
 
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
+source [file join $here lib files.tcl]
 source [file join $here lib runs.tcl]
 
 proc usage {} {
@@ -10,13 +11,6 @@ proc usage {} {
 Writes doc/records/NAME.txt from the command.log or post.log of a run
 folder, or the one under RUN_FOLDER/spec, and copies each TABLE found in the run's folder to
 doc/records/NAME_TABLE. STATUS is the run's exit status."
-}
-
-proc read_file {path} {
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
 }
 
 proc git {args} {
@@ -50,7 +44,7 @@ proc main {arguments} {
         error "expected one run log in $folder or under its spec folder, found [llength $logs]"
     }
     set log [lindex $logs 0]
-    set text [read_file $log]
+    set text [files::read $log]
     set figures [runs::figures $text]
     if {$status == 0 && ![dict size $figures]} {
         error "$log holds no figure"
@@ -83,7 +77,7 @@ proc main {arguments} {
         }
         set copy [open [file join $::root doc records ${name}_$table] w]
         puts $copy "# generator: scripts/record.tcl, copied from [lindex $found 0]"
-        puts -nonewline $copy [read_file [lindex $found 0]]
+        puts -nonewline $copy [files::read [lindex $found 0]]
         close $copy
     }
     if {$status != 0} {

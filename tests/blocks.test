@@ -292,6 +292,12 @@ test blocks-6.3 {deck without a title line} -body {
     blocks::compose "* no title\n.end" h c
 } -returnCodes error -result {the deck has no title line}
 
+# ngspice keeps the last definition of a parameter, so a deck that
+# defines the condition twice must not run at all
+test blocks-6.5 {a parameter the deck defines twice} -body {
+    blocks::compose "DIALOOP modulator\n.param vin_fs=0.5\n.param vin_fs=0.25\n.end" h c -params {vin_fs -0.5}
+} -returnCodes error -result {the deck has 2 .param lines for vin_fs, expected one}
+
 test blocks-6.4 {control lines with no .end to go before} -body {
     blocks::compose "Title\nr1 a 0 1k" h c -append "print x"
 } -returnCodes error -result {the deck has no .end line}

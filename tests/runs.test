@@ -22,24 +22,6 @@ test runs-1.4 {a missing figure} -body {
     runs::figure [runs::figures "density = 0.75"] density_model "the model"
 } -returnCodes error -result {the model printed no figure density_model}
 
-# ngspice keeps the last definition, so the deck's own default must go.
-test runs-2.1 {condition parameters replace the deck's defaults} -body {
-    runs::compose "DIALOOP modulator\n.param vin_fs=0.5\n.param tclk=390.625n\n.end" /run/header.spice /run/cells.spice {vin_fs -0.5}
-} -result {* DIALOOP modulator
-.include /run/header.spice
-.param vin_fs=-0.5
-.include /run/cells.spice
-.param tclk=390.625n
-.end}
-
-test runs-2.2 {a deck without a title line} -body {
-    runs::compose ".param vin_fs=0.5\n.end" h c {}
-} -returnCodes error -result {the deck has no title line}
-
-test runs-2.3 {a parameter that is not a number} -body {
-    runs::compose "title\n.end" h c {vin_fs half}
-} -returnCodes error -result {parameter vin_fs has the value 'half', which is not a number}
-
 test runs-3.1 {errors in an ngspice log} -body {
     runs::log_errors "cm1_error_mv = 0.04\nError: no such vector v(x)\ndoAnalyses: TRAN:  Timestep too small; time = 5.2e-05\nngspice-45 done"
 } -result {{Error: no such vector v(x)} {doAnalyses: TRAN:  Timestep too small; time = 5.2e-05}}

@@ -16,3 +16,8 @@ The composer now drops the deck's own definition of every condition
 parameter (``runs::compose``, test runs-2.1). The three runs at -0.5 then
 gave 0.036 %FS at tt, ss and ff (``signoff sim signoff/dialoop.toml agree
 -j 3 --corner tt,ss,ff --at vin_fs=-0.5``).
+
+The agree bench has since given up its own composer for the block
+benches' ``blocks::compose``, which replaces the deck's one ``.param``
+line of each condition in place and refuses a deck that defines it
+twice (tests blocks-6.1 and blocks-6.5).

@@ -13,3 +13,7 @@ The rows now read ``cm_op``, the operating point of both integrators in the
 fixture of the AC benches, which is the settled state. Over 20 samples its
 spread (1.8 and 1.6 mV rms for OTA1 and OTA2 at tt, 70 C) matches that of
 the 100-clock start-up bench at tt (1.9 and 2.1 mV rms).
+
+The start-up bench has since been cut to 64 clocks, with its CM figures
+over clocks 44 to 64, which agree with those of the 100-clock run within
+0.05 mV over the same 20 samples (``doc/failures/ci-time.rst``).

@@ -34,3 +34,86 @@ The weights of 0.3 and 0.4 came from gm1 as the model then fitted it. The
 transistors' integrator measures 0.14 at tt and 0.22 at ss, and with gm1
 fitted to that the pulse figure reads 12% at tt and 28% at ss
 (``doc/failures/integrator-step-gm.rst``).
+
+Second and third attempts, and the floor that the RC spread sets
+---------------------------------------------------------------
+
+Both attempts are studies on the model alone, on the parameter files of
+``make blocks CORNER=tt``, ``ss`` and ``ff`` (extracted ota1, cmfb1 and
+integ1_rc), with one parameter changed by hand and the model run by
+``tclsh scripts/model.tcl pulse -parameters FILE -dir DIR`` and
+``tclsh scripts/model.tcl sndr ...``. No transistor bench was run for them,
+and nothing in the design was changed.
+
+Second attempt, the zero resistor centred on tt. Rz was scaled at every
+corner by the same factor, as a change of the rppd resistor's length
+would scale it, and OTA1's effective 1/gm was held at the value that the
+measured step gives (Rz - integ1_step T/C1, 4.09 k at tt, 4.12 k at ss and
+4.26 k at ff), so the new weight is integ1_step + (Rz' - Rz) C1/T.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Rz scale
+     - weight tt / ss / ff
+     - tap error tt / ss / ff
+     - model SNDR tt / ss / ff
+   * - 1.00 (as drawn)
+     - 0.143 / 0.221 / 0.055
+     - 12.0 / 28.3 / 3.5 %
+     - 70.3 / 68.4 / 69.6 dB
+   * - 0.90
+     - 0.077 / 0.141 / 0.001
+     - 5.5 / 20.2 / 7.4 %
+     - not run
+   * - 0.80
+     - 0.011 / 0.062 / -0.053
+     - 1.3 / 11.8 / 13.1 %
+     - 70.2 / 69.3 / 64.9 dB
+   * - 0.70
+     - -0.055 / -0.018 / -0.107
+     - 8.2 / 4.3 / 18.8 %
+     - not run
+
+At 0.8 the tt tap error meets the row, but ff under-compensates OTA1's
+feedthrough and loses 4.7 dB of SNDR (HD3 -79 dBc, SFDR 73.5 dB), so the
+zero resistor stays as drawn: a weight of zero or above at the lowest gm is
+the safe side.
+
+Third attempt, the sum ratio. With Rz as drawn, the units of the sum node
+(12 of y1, 7 of y2, 7 of pull-up, 33.4 k each) were changed in the model's
+sum_k1 and sum_k2.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Units y1 : y2 : pull-up
+     - tap error tt / ss / ff
+   * - 12 : 7 : 7 (as drawn)
+     - 12.0 / 28.3 / 3.5 %
+   * - 13 : 7 : 7
+     - 8.0 / 23.9 / 5.4 %
+   * - 14 : 7 : 7
+     - 4.5 / 19.8 / 8.5 %
+   * - 15 : 7 : 7
+     - 1.9 / 16.2 / 11.3 %
+   * - 13 : 6 : 7
+     - 2.1 / 15.6 / 11.7 %
+   * - 11 : 7 : 7
+     - 16.5 / 33.3 / 4.1 %
+
+Each ratio that meets the row at tt misses it further at ff, and none comes
+near it at ss. Their SNDR was not run.
+
+The floor. The ideal set of ``tests/cases/parameters_ideal.txt`` with only
+its R and C scaled by the corner's measured factors (R x 1.095 and C x 1.100
+at ss, R x 0.907 and C x 0.901 at ff, from ``make blocks``) gives a tap
+error of 8.83% at ss and 8.86% at ff, worst at tap 1. The loop filter's
+first term goes as 1/(R C) and its second as 1/(R C)^2, so a spread of
+the RC product of +20% or -18% moves the loop zero, and no fixed ratio or
+zero resistor takes that out at both ends. Only a tuning of R C at each
+part (a trimmed capacitor bank) would hold 5% per tap at ss and ff. The
+DIALOOP architecture names no trim in any section, and the DIALOOP
+specification states the density rows untrimmed. The row stays pending
+after these three attempts, with its best figures 3.5% at ff, 12.0% at tt
+and 28.3% at ss for the drawn design.

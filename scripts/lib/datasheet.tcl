@@ -1,6 +1,7 @@
 # Figures of the datasheet: rows, signoff reports and recorded long runs
 
 package require json
+source [file join [file dirname [info script]] files.tcl]
 
 namespace eval datasheet {
     # Benches whose figures come from the model alone, and the benches
@@ -10,20 +11,10 @@ namespace eval datasheet {
     variable routedBenches {decim_flow}
 }
 
-proc datasheet::read_file {path} {
-    if {![file readable $path]} {
-        error "cannot read $path"
-    }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
 # The [[spec]] rows of a limits or configuration file, in their order, as
 # dicts of name, figure, about, unit and stretch
 proc datasheet::rows {path} {
-    set text [datasheet::read_file $path]
+    set text [files::read $path]
     set result {}
     set parts [split [regsub -all {(?n)^\[\[?} $text "\x01&"] "\x01"]
     foreach part $parts {
@@ -51,7 +42,7 @@ proc datasheet::rows {path} {
 
 # Verdict and the spec check's items of a signoff report
 proc datasheet::report {path} {
-    if {[catch {json::json2dict [datasheet::read_file $path]} report]} {
+    if {[catch {json::json2dict [files::read $path]} report]} {
         error "$path is not a signoff report: $report"
     }
     foreach key {verdict checks} {
@@ -124,7 +115,7 @@ proc datasheet::source {bench config} {
 proc datasheet::record {path} {
     set header {}
     set figures {}
-    foreach line [split [datasheet::read_file $path] \n] {
+    foreach line [split [files::read $path] \n] {
         if {[regexp {^#\s*([a-z]+):\s*(.*)$} $line -> key value]} {
             dict set header $key [string trim $value]
         } elseif {[regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$} $line -> name value]} {

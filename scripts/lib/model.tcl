@@ -7,18 +7,8 @@ source [file join [file dirname [info script]] blocks.tcl]
 namespace eval model {
     variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
 
-    # every name of the parameter file
-    variable names {
-        vdd_v temp_c tclk_s rsrc_ohm
-        rin_ohm rdac_ohm rpd1_ohm rzero1_ohm c1_f cvg1_f
-        r2_ohm rpd2_ohm c2_f
-        a1_gain gbw1_hz pm1_deg integ1_step ota1_gain_up ota1_gain_down ota1_peak_v ota1_swing_v
-        a2_gain gbw2_hz pm2_deg ota2_swing_v
-        sum_k1 sum_k2 sum_tau_s
-        cmp_delay_s cmp_delay_10mv_s cmp_delay_100mv_s cmp_offset_v cmp_hysteresis_v
-        dac_delay_rise_s dac_delay_fall_s dac_edge_s dac_ron_ohm
-        noise_vin_vrms noise_band_hz
-    }
+    # every name of the parameter file, as the block benches write it
+    variable names $::blocks::parameters
 
     # Ranges. The rest (temp_c, cmp_offset_v, cmp_hysteresis_v) may take any sign.
     variable positive {

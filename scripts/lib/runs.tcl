@@ -28,36 +28,6 @@ proc runs::figure {figures name where} {
     return [dict get $figures $name]
 }
 
-# A bench deck as signoff runs it: the title, the corner's header, the
-# condition parameters, the cells, then the deck without its title line.
-# The deck's own .param lines of those names are dropped, because ngspice
-# takes the last definition of a parameter.
-proc runs::compose {deck header netlist parameters} {
-    set lines [split $deck \n]
-    if {[string trim [lindex $lines 0]] eq "" || [string index [string trim [lindex $lines 0]] 0] eq "."} {
-        error "the deck has no title line"
-    }
-    set result [list "* [string trimleft [lindex $lines 0] {* }]"]
-    lappend result ".include $header"
-    foreach {name value} $parameters {
-        if {![regexp {^[A-Za-z_][A-Za-z0-9_]*$} $name]} {
-            error "parameter name '$name' is not a plain name"
-        }
-        if {![string is double -strict $value]} {
-            error "parameter $name has the value '$value', which is not a number"
-        }
-        lappend result ".param $name=$value"
-    }
-    lappend result ".include $netlist"
-    foreach line [lrange $lines 1 end] {
-        if {[regexp -nocase {^\s*\.param\s+([A-Za-z_][A-Za-z0-9_]*)\s*=} $line -> name] && [dict exists $parameters $name]} {
-            continue
-        }
-        lappend result $line
-    }
-    return [join $result \n]
-}
-
 # Lines of an ngspice log that void a run, as they void a signoff deck run
 proc runs::log_errors {text} {
     set result {}
