@@ -74,6 +74,19 @@ test datasheet-5.3 {items of a report by row name} -body {
     dict get [datasheet::report [write good.json {{"verdict": "OPEN", "checks": {"spec": {"items": [{"name": "power", "status": "pass", "text": "88.4 uW (at most 95) at tt"}]}}}}]] items power status
 } -result {pass}
 
+test datasheet-5.4 {a stretch row judged in a note becomes an item} -body {
+    set items [dict get [datasheet::report [write stretch.json {{"verdict": "OPEN", "checks": {"spec": {"items": [], "notes": ["note: other", "stretch row sfdr, met on the schematic: 80.7205 dB (at least 80) at ss"]}}}}]] items]
+    list [dict get $items sfdr status] [dict get $items sfdr text]
+} -result {{stretch met} {80.7205 dB (at least 80) at ss}}
+
+test datasheet-5.5 {a missed stretch row} -body {
+    dict get [datasheet::report [write missed.json {{"verdict": "OPEN", "checks": {"spec": {"items": [], "notes": ["stretch row sfdr, missed: 78.1 dB (at least 80) at ss"]}}}}]] items sfdr status
+} -result {stretch missed}
+
+test datasheet-5.6 {a garbled stretch note} -body {
+    datasheet::report [write garbled.json {{"verdict": "OPEN", "checks": {"spec": {"items": [], "notes": ["stretch row sfdr 80.7 dB"]}}}}]
+} -returnCodes error -match glob -result {*stretch note 'stretch row sfdr 80.7 dB' is not of the form*}
+
 test datasheet-6.1 {sources of the figures} -body {
     list [datasheet::source tran dialoop] [datasheet::source sndr dialoop] [datasheet::source integ1_ac core] [datasheet::source decim_tb dialoop]
 } -result {{extracted core} model extracted RTL}

@@ -49,7 +49,8 @@ Two changes were made.
   two windows agreed within 0.05 mV in CM, 0.5 mV in well drop (the early
   window the larger) and 0.3 mV in tail margin. The settling and peak
   figures do not depend on the window, and a loop that never settles still
-  gives the whole run after the ramp, 23 us against the 10 us limit.
+  gives the whole run after the ramp, 23 us against the 10 us limit. The
+  run at tt, 27 C takes 24,571 time points against 38,667.
 - The AC and DC benches of the integrators (ota1_ac, ota2_ac, cm_loop,
   ota1_swing, cm_low, cm_op) set ``.options klu noopiter`` and the noise
   bench ``noopiter``, as the model's block benches already did. At tt
@@ -60,3 +61,13 @@ Two changes were made.
 The agreement bench has to run the tran deck itself, because each bench
 runs on its own and the rows of both are locked, so the six transistor
 transients of tran appear twice.
+
+With both changes, ``.ci/run`` on a clean clone of commit 4066cb8 with an
+empty HOME took 44 minutes (2626 s) and passed: the spec check of the
+modulator took 2207 s, its planted faults, which signoff runs after every
+other check, 380 s, and the drawn core under a minute. The aim is still
+missed by 14 minutes. By an estimate from the single runs above, about 255
+CPU minutes remain in the modulator's transients, so 30 minutes on 8 cores
+needs cheaper transients of the extracted leaves, for example ota1 and
+cmfb1 drawn with fewer and wider fingers; that is a change of the layout
+that has not been made.

@@ -57,6 +57,23 @@ proc datasheet::report {path} {
     foreach item [dict get $report checks spec items] {
         dict set items [dict get $item name] $item
     }
+    # A stretch row is judged in a note, "stretch row sfdr, met on the
+    # schematic: 80.7 dB (at least 80) at ss", and becomes an item of
+    # status "stretch met" or "stretch missed".
+    if {[dict exists $report checks spec notes]} {
+        foreach note [dict get $report checks spec notes] {
+            if {![string match "stretch row *" $note]} {
+                continue
+            }
+            if {![regexp {^stretch row ([A-Za-z_][A-Za-z0-9_]*), (met|missed)[^:]*: (.+)$} $note -> name verdict text]} {
+                error "$path: stretch note '$note' is not of the form 'stretch row NAME, met|missed ...: FIGURE'"
+            }
+            if {[dict exists $items $name]} {
+                error "$path: stretch row $name is also an item of the spec check"
+            }
+            dict set items $name [dict create name $name status "stretch $verdict" text $text]
+        }
+    }
     return [dict create verdict [dict get $report verdict] items $items]
 }
 
