@@ -21,7 +21,21 @@ proc git {args} {
 # The run that made a report: its configuration, verdict and date
 proc run_line {config report path} {
     set date [clock format [file mtime $path] -format "%Y-%m-%d %H:%M UTC" -gmt 1]
-    return "`signoff run signoff/$config.toml`, $date, verdict [dict get $report verdict]"
+    # Built files (the layouts' GDS carry their time of writing) are not
+    # compared, only the committed ones.
+    set tracked [split [git ls-files] \n]
+    set inputs [dict filter [dict get $report inputs] script {name hash} {expr {$name in $tracked}}]
+    set built [expr {[dict size [dict get $report inputs]] - [dict size $inputs]}]
+    set changed [datasheet::changed_inputs $inputs $::root]
+    set built [expr {$built == 1 ? "1 built file" : "$built built files"}]
+    if {![dict size $inputs]} {
+        set same "the report names no committed input file"
+    } elseif {![llength $changed]} {
+        set same "its [dict size $inputs] committed input files are those of this commit ($built not compared)"
+    } else {
+        set same "[llength $changed] of its [dict size $inputs] committed input files differ from this commit's: [join $changed {, }] ($built not compared)"
+    }
+    return "`signoff run signoff/$config.toml`, $date, verdict [dict get $report verdict]; $same"
 }
 
 proc table_rows {config rows report} {

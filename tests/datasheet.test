@@ -87,6 +87,21 @@ test datasheet-5.6 {a garbled stretch note} -body {
     datasheet::report [write garbled.json {{"verdict": "OPEN", "checks": {"spec": {"items": [], "notes": ["stretch row sfdr 80.7 dB"]}}}}]
 } -returnCodes error -match glob -result {*stretch note 'stretch row sfdr 80.7 dB' is not of the form*}
 
+# SHA-256 of "abc" is ba7816bf...15ad
+test datasheet-5.7 {input files against their hashes} -body {
+    set folder [file join $::scratch inputs]
+    file mkdir $folder
+    write inputs/same.txt abc
+    write inputs/other.txt abd
+    datasheet::changed_inputs [dict create same.txt BA7816BF8F01CFEA414140DE5DAE2223B00361A396177A9CB410FF61F20015AD \
+        other.txt ba7816bf8f01cfea414140de5dae2223b00361a396177a9cb410ff61f20015ad \
+        gone.txt ba7816bf8f01cfea414140de5dae2223b00361a396177a9cb410ff61f20015ad] $folder
+} -result {other.txt gone.txt}
+
+test datasheet-5.8 {inputs that are no table} -body {
+    datasheet::report [write badinputs.json {{"verdict": "OPEN", "inputs": ["a", "b", "c"], "checks": {"spec": {"items": []}}}}]
+} -returnCodes error -match glob -result {*its inputs are not a table of files and hashes}
+
 test datasheet-6.1 {sources of the figures} -body {
     list [datasheet::source tran dialoop] [datasheet::source sndr dialoop] [datasheet::source integ1_ac core] [datasheet::source decim_tb dialoop]
 } -result {{extracted core} model extracted RTL}

@@ -1,6 +1,7 @@
 # Figures of the datasheet: rows, signoff reports and recorded long runs
 
 package require json
+package require sha256
 source [file join [file dirname [info script]] files.tcl]
 
 namespace eval datasheet {
@@ -74,7 +75,27 @@ proc datasheet::report {path} {
             dict set items $name [dict create name $name status "stretch $verdict" text $text]
         }
     }
-    return [dict create verdict [dict get $report verdict] items $items]
+    set inputs {}
+    if {[dict exists $report inputs]} {
+        set inputs [dict get $report inputs]
+        if {[catch {dict size $inputs}] || [llength $inputs] % 2} {
+            error "$path: its inputs are not a table of files and hashes"
+        }
+    }
+    return [dict create verdict [dict get $report verdict] items $items inputs $inputs]
+}
+
+# Input files of a report whose SHA-256 differs from the file under root,
+# or that root lacks, in their order
+proc datasheet::changed_inputs {inputs root} {
+    set result {}
+    dict for {name hash} $inputs {
+        set path [file join $root $name]
+        if {![file isfile $path] || [sha2::sha256 -hex -filename $path] ne [string tolower $hash]} {
+            lappend result $name
+        }
+    }
+    return $result
 }
 
 # A row item's text, "0.1332 %FS (at most 2) at tt vin_fs=0.5; 2 values ...",
