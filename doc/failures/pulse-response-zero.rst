@@ -65,7 +65,11 @@ measured step gives (Rz - integ1_step T/C1, 4.09 k at tt, 4.12 k at ss and
    * - 0.90
      - 0.077 / 0.141 / 0.001
      - 5.5 / 20.2 / 7.4 %
-     - not run
+     - 69.7 / 69.2 / 67.8 dB
+   * - 0.85
+     - 0.044 / 0.101 / -0.026
+     - 2.1 / 16.0 / 10.2 %
+     - 70.9 / 69.1 / 66.6 dB
    * - 0.80
      - 0.011 / 0.062 / -0.053
      - 1.3 / 11.8 / 13.1 %
@@ -76,9 +80,11 @@ measured step gives (Rz - integ1_step T/C1, 4.09 k at tt, 4.12 k at ss and
      - not run
 
 At 0.8 the tt tap error meets the row, but ff under-compensates OTA1's
-feedthrough and loses 4.7 dB of SNDR (HD3 -79 dBc, SFDR 73.5 dB), so the
-zero resistor stays as drawn: a weight of zero or above at the lowest gm is
-the safe side.
+feedthrough and loses 4.7 dB of SNDR (HD3 -79 dBc, SFDR 73.5 dB). At 0.9
+ff loses 1.7 dB, while the gain of 0.7 dB at ss lies within the scatter of
+one record (the tt figures of the four settings spread over 1.2 dB with no
+trend). The zero resistor stays as
+drawn: a weight of zero or above at the lowest gm is the safe side.
 
 Third attempt, the sum ratio. With Rz as drawn, the units of the sum node
 (12 of y1, 7 of y2, 7 of pull-up, 33.4 k each) were changed in the model's
