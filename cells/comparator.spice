@@ -68,10 +68,27 @@ XMbn1 qb   setp vss  vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 XMbn2 qb   q    vss  vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 
 * wire loads
-* q and qb carry their own 20 fF route to the DAC and the bit buffer.
+* q and qb carry their own 20 fF route to the DAC and the bit buffer. The
+* local nets are estimated at about 0.1 fF per um of minimum metal1 with its
+* fringe: 10 um for the hold chain, the gating NORs and clkb, which span the
+* long hold devices, 5 um inside the StrongARM and 3 um for a stack node.
 Xwck  clki vss cparasitic c=2f
 Xwa   a    vss cparasitic c=1f
 Xwb   b    vss cparasitic c=1f
 Xwq   q    vss cparasitic c=20f
 Xwqb  qb   vss cparasitic c=20f
+Xwcb  clkb  vss cparasitic c=1f
+Xwh1  hold1 vss cparasitic c=1f
+Xwh2  hold2 vss cparasitic c=1f
+Xwh3  hold3 vss cparasitic c=1f
+Xwh   hold  vss cparasitic c=1f
+Xwsp  setp  vss cparasitic c=1f
+Xwsn  setn  vss cparasitic c=1f
+Xwxp  xp    vss cparasitic c=0.5f
+Xwxn  xn    vss cparasitic c=0.5f
+Xwt   tail  vss cparasitic c=0.5f
+Xwsap sap   vss cparasitic c=0.3f
+Xwsbp sbp   vss cparasitic c=0.3f
+Xwsq  sq    vss cparasitic c=0.3f
+Xwsqb sqb   vss cparasitic c=0.3f
 .ends comparator
