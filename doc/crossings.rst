@@ -102,6 +102,12 @@ from the same deck with a 0.5 ns largest step: clock to q 9.95 ns,
 kickback 0.048 mV, 0.75 uA, no offset or hysteresis at the 1 mV
 resolution of its ramp.
 
+All figures of this page are of the comparator before its local nets
+carried wire loads. With them, the comparator bench alone at ff, 70 C,
+1.08 V runs through at its own step and gives clock to q 10.52 ns
+(``signoff sim signoff/dialoop.toml comparator --corner ff --at temp=70
+--at vdd=1.08``); ``make crossings`` has not been run again.
+
 The DC transient at ff_wcs first timed out under the load of the other
 runs and was run again alone with ``signoff sim benches/crossings.toml tran
 --corner ff_wcs --at temp=70 --at vdd=1.32 --at vin_fs=0.5,-0.5``, with

@@ -237,8 +237,8 @@ stands in ``signoff/pending``.
        sigma near 0.2 ns), and the NRZ DAC's timing error is not shaped.
      - medium
      - The SR latch's set inputs are NOR gates that also take a hold signal,
-       the clock delayed by a chain of long inverters (8.5 ns at tt, 10 ns at
-       ss). The latch changes at that fixed time, after the StrongARM has
+       the clock delayed by a chain of long inverters (9.0 ns at tt, 11 ns at
+       ss, with the local nets' wire loads). The latch changes at that fixed time, after the StrongARM has
        resolved, and keeps the NOR latch's mirrored legs. The loop delay stays
        under 0.03 T.
      - ``tran.dac_delay_sigma_ps`` at both DC inputs at every corner (row

@@ -49,7 +49,10 @@ do not have. The XSPICE parts keep their
 mid-supply. The transistor loop's comparator now holds its decision for a
 fixed delay, and its bit follows clk by about 8.5 ns at tt (8.0 ns at ff,
 10.1 ns at ss), so the floor's loop delay is 6.5 ns (1.7% of T) shorter
-than the transistors'. The flop runs
+than the transistors'. Those delays are of the comparator before its
+local nets carried wire loads, which the tt and ss records were run on;
+with them the comparator bench gives 9.0 ns at tt, 8.5 ns at ff and
+11.0 ns at ss. The flop runs
 from a d_pwm clock that crosses together with clk, because a threshold on
 clk would put up to a time step of jitter on the DAC edges.
 

@@ -71,3 +71,8 @@ CPU minutes remain in the modulator's transients, so 30 minutes on 8 cores
 needs cheaper transients of the extracted leaves, for example ota1 and
 cmfb1 drawn with fewer and wider fingers; that is a change of the layout
 that has not been made.
+
+The next CI run, of commit 9ffb856 (the comparator with its wire loads),
+took 49 minutes (2963 s, spec check 2520 s, faults 407 s) with the ff
+transistor spectrum running on two more threads beside it, so it is no
+measure of CI alone.

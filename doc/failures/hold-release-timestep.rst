@@ -41,3 +41,16 @@ cure than a 0.5 ns largest step, which also lets the case through. Neither
 is in the design. The stops stay open: the comparator bench's figures at
 that crossing come from the 0.5 ns step (``doc/crossings.rst``), and the
 transistor spectrum at ff has no result (``doc/spectrum.rst``).
+
+The comparator's schematic then had wire loads only on clki, a, b, q and
+qb. Its other local nets (clkb, the hold chain, the gating NORs' outputs
+and stack nodes, the StrongARM's xp, xn and tail, and the SR latch's stack
+nodes) now carry estimated wire loads of 0.3 to 1 fF, about 0.1 fF per um
+of minimum metal1 over their spans. With them the comparator bench at ff,
+70 C, 1.08 V runs through at the bench's own step (``signoff sim
+signoff/dialoop.toml comparator --corner ff --at temp=70 --at vdd=1.08``),
+where without them it still stops at 51.3 us (node clk). A copy with 1 fF
+on hold3 alone also ran through, so this case turns on small changes, and
+only a long run shows whether the stop has gone. The clock-to-q delay rose
+from 8.45 to 9.04 ns at tt, 10.11 to 10.97 ns at ss and 8.02 to 8.46 ns at
+ff, inside the loop's delay budget of 0.1 T.

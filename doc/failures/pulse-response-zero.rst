@@ -122,4 +122,5 @@ part (a trimmed capacitor bank) would hold 5% per tap at ss and ff. The
 DIALOOP architecture names no trim in any section, and the DIALOOP
 specification states the density rows untrimmed. The row stays pending
 after these three attempts, with its best figures 3.5% at ff, 12.0% at tt
-and 28.3% at ss for the drawn design.
+and 28.3% at ss for the drawn design. With the comparator's wire loads, the
+CI run of commit 9ffb856 gives 3.5%, 11.8% and 28.1%.

@@ -27,27 +27,27 @@ All figures are simulated with ngspice through `signoff`, on transistors. ota1, 
 
 ### Rows of the specification
 
-Each figure is the worst over the corners and conditions that its row names, from `signoff run signoff/dialoop.toml` as `make test` runs it, on a clean clone of commit 4066cb8 with an empty HOME (`.ci/run`, 44 minutes on 8 cores, exit status 0). That run ended `SIGNOFF PASS core` and `SIGNOFF OPEN dialoop`: every row held except model_pulse_response, which is missed and pending. The core row of `signoff/core.toml` is the last line of the table and is extracted. The corners are tt (1.2 V, 27 C), ss (1.08 V, 0 C, resistors and capacitors wcs) and ff (1.32 V, 70 C, bcs), and the rows add the supply and temperature ends where the specification asks for them. Mismatch rows use 20 fixed-seed samples. The margin is to the limit, in dB for gains, degrees for phase and percent of the limit otherwise. The planted faults (the swapped CM sense gates, the seven-unit Rsum1 and the decimator's early strobe in signoff/dialoop.toml, the swapped pair drains in signoff/core.toml) were all caught.
+Each figure is the worst over the corners and conditions that its row names, from `signoff run signoff/dialoop.toml` as `make test` runs it, on a clean clone of commit 9ffb856 with an empty HOME (`.ci/run`, exit status 0, 49 minutes on 8 cores with the ff transistor spectrum running on two more threads beside it; the same run of commit 4066cb8, before the comparator's wire loads and alone on the machine, took 44 minutes). That run ended `SIGNOFF PASS core` and `SIGNOFF OPEN dialoop`: every row held except model_pulse_response, which is missed and pending. The stretch row sfdr, which does not gate, came out 0.34 dB short at 79.66 dB; the run of 4066cb8 gave 80.72 dB. The core row of `signoff/core.toml` is the last line of the table and is extracted. The corners are tt (1.2 V, 27 C), ss (1.08 V, 0 C, resistors and capacitors wcs) and ff (1.32 V, 70 C, bcs), and the rows add the supply and temperature ends where the specification asks for them. Mismatch rows use 20 fixed-seed samples. The margin is to the limit, in dB for gains, degrees for phase and percent of the limit otherwise. The planted faults (the swapped CM sense gates, the seven-unit Rsum1 and the decimator's early strobe in signoff/dialoop.toml, the swapped pair drains in signoff/core.toml) were all caught.
 
 | Row | Limit | Worst | Where | Margin | Bench |
 |---|---|---|---|---|---|
 | function_tt: Ones-density error, typical corner (transistors) | ≤ 2 %FS | 0.1332 | tt vin_fs=0.5 | 1.87 (93%) | tran |
 | density_error: Ones-density error, untrimmed, DC input at +/- half scale (transistors) | ≤ 2 %FS | 0.2301 | ss vin_fs=0.5 | 1.77 (88%) | tran |
-| power: Analog power at 1.2 V, bias current included (transistors) | ≤ 95 uW | 88.4187 | tt vin_fs=-0.5 | 6.58 (7%) | tran |
-| ota1_cm: OTA1 output common mode from mid-supply (transistors) | ≤ 30 mV | 0.0470233 | ss vin_fs=-0.5 | 30 (100%) | tran |
-| ota2_cm: OTA2 output common mode from mid-supply (transistors) | ≤ 30 mV | 0.234681 | ss vin_fs=0.5 | 29.8 (99%) | tran |
+| power: Analog power at 1.2 V, bias current included (transistors) | ≤ 95 uW | 88.4525 | tt vin_fs=-0.5 | 6.55 (7%) | tran |
+| ota1_cm: OTA1 output common mode from mid-supply (transistors) | ≤ 30 mV | 0.0470053 | ss vin_fs=-0.5 | 30 (100%) | tran |
+| ota2_cm: OTA2 output common mode from mid-supply (transistors) | ≤ 30 mV | 0.234682 | ss vin_fs=0.5 | 29.8 (99%) | tran |
 | ota1_well: OTA1 load n-well below VDD (transistors) | ≤ 350 mV | 101.905 | ff vin_fs=0.5 | 248 (71%) | tran |
 | ota2_well: OTA2 load n-well below VDD (transistors) | ≤ 350 mV | 176.509 | ss vin_fs=-0.5 | 173 (50%) | tran |
-| ota1_tail: OTA1 tail VDS minus VDSAT (transistors) | ≥ 0 mV | 97.4344 | ss vin_fs=-0.5 | 97.4 | tran |
-| ota2_tail: OTA2 tail VDS minus VDSAT (transistors) | ≥ 0 mV | 34.6605 | ss vin_fs=0.5 | 34.7 | tran |
-| ota1_cm_mc: OTA1 output common mode from mid-supply, mismatch (transistors) | ≤ 30 mV | 3.64724 | tt sample 17 | 26.4 (88%) | startup |
-| ota2_cm_mc: OTA2 output common mode from mid-supply, mismatch (transistors) | ≤ 30 mV | 3.59464 | tt sample 4 | 26.4 (88%) | startup |
-| ota1_well_mc: OTA1 load n-well below VDD, mismatch (transistors) | ≤ 350 mV | 126.964 | tt sample 7 | 223 (64%) | startup |
-| ota2_well_mc: OTA2 load n-well below VDD, mismatch (transistors) | ≤ 350 mV | 174.805 | tt sample 12 | 175 (50%) | startup |
-| ota1_tail_mc: OTA1 tail VDS minus VDSAT, mismatch (transistors) | ≥ 0 mV | 177.8993 | tt sample 20 | 178 | startup |
-| ota2_tail_mc: OTA2 tail VDS minus VDSAT, mismatch (transistors) | ≥ 0 mV | 158.0827 | tt sample 2 | 158 | startup |
-| ota1_startup: OTA1 common mode within 30 mV after the supply ramp (transistors) | ≤ 10 us | 1.171185 | ss temp=0 | 8.83 (88%) | startup |
-| ota2_startup: OTA2 common mode within 30 mV after the supply ramp (transistors) | ≤ 10 us | 3.150315 | ss temp=0 | 6.85 (68%) | startup |
+| ota1_tail: OTA1 tail VDS minus VDSAT (transistors) | ≥ 0 mV | 97.41316 | ss vin_fs=-0.5 | 97.4 | tran |
+| ota2_tail: OTA2 tail VDS minus VDSAT (transistors) | ≥ 0 mV | 34.60621 | ss vin_fs=0.5 | 34.6 | tran |
+| ota1_cm_mc: OTA1 output common mode from mid-supply, mismatch (transistors) | ≤ 30 mV | 3.64731 | tt sample 17 | 26.4 (88%) | startup |
+| ota2_cm_mc: OTA2 output common mode from mid-supply, mismatch (transistors) | ≤ 30 mV | 3.59689 | tt sample 4 | 26.4 (88%) | startup |
+| ota1_well_mc: OTA1 load n-well below VDD, mismatch (transistors) | ≤ 350 mV | 126.966 | tt sample 7 | 223 (64%) | startup |
+| ota2_well_mc: OTA2 load n-well below VDD, mismatch (transistors) | ≤ 350 mV | 174.804 | tt sample 12 | 175 (50%) | startup |
+| ota1_tail_mc: OTA1 tail VDS minus VDSAT, mismatch (transistors) | ≥ 0 mV | 177.8791 | tt sample 20 | 178 | startup |
+| ota2_tail_mc: OTA2 tail VDS minus VDSAT, mismatch (transistors) | ≥ 0 mV | 158.0764 | tt sample 2 | 158 | startup |
+| ota1_startup: OTA1 common mode within 30 mV after the supply ramp (transistors) | ≤ 10 us | 1.170698 | ss temp=0 | 8.83 (88%) | startup |
+| ota2_startup: OTA2 common mode within 30 mV after the supply ramp (transistors) | ≤ 10 us | 3.151762 | ss temp=0 | 6.85 (68%) | startup |
 | cm1_pm: OTA1 common-mode loop phase margin (transistors) | ≥ 45 deg | 57.4909 | ff temp=0 vdd=1.32 | 12.5 deg | cm_loop |
 | cm2_pm: OTA2 common-mode loop phase margin (transistors) | ≥ 45 deg | 77.1027 | ss temp=0 vdd=1.32 | 32.1 deg | cm_loop |
 | ota1_gain: OTA1 open-loop DC gain with its resistive loads | ≥ 30 dB | 33.1989 | ff temp=70 vdd=1.32 | 3.2 dB | ota1_ac |
@@ -55,35 +55,35 @@ Each figure is the worst over the corners and conditions that its row names, fro
 | ota1_pm: OTA1 phase margin in its feedback network | ≥ 55 deg | 68.9498 | ss temp=0 vdd=1.32 | 13.9 deg | ota1_ac |
 | ota2_pm: OTA2 phase margin in its feedback network | ≥ 45 deg | 86.3732 | ff temp=0 vdd=1.32 | 41.4 deg | ota2_ac |
 | noise: Input-referred noise, 20 Hz to 20 kHz, estimated from .noise | ≤ 25 uVrms | 21.86276 | ss temp=70 vdd=1.08 | 3.14 (13%) | noise |
-| model_agree: Ones-density, model against transistors | ≤ 1 %FS | 0.3634 | ss vin_fs=0.5 | 0.637 (64%) | agree |
-| sndr: SNDR at -6.02 dBFS, 64k-point FFT (model) | ≥ 66 dB | 68.4103 | ss | 2.41 dB | sndr |
-| dr: Dynamic range (model) | ≥ 72 dB | 85.6419 | ss | 13.6 dB | sndr |
-| sfdr: SFDR at -6.02 dBFS (model) (stretch) | ≥ 80 dB | 80.7205 | ss | 0.72 dB | sndr |
-| decim_bench: Decimator bench mismatches against its model | ≤ 0  | 0 | tt | 0 | decim_tb |
-| decim_reset: Decimator outputs unknown after reset (Icarus) | ≤ 0  | 0 | tt | 0 | decim_tb |
+| model_agree: Ones-density, model against transistors | ≤ 1 %FS | 0.3756 | ss vin_fs=0.5 | 0.624 (62%) | agree |
+| sndr: SNDR at -6.02 dBFS, 64k-point FFT (model) | ≥ 66 dB | 68.5631 | ss | 2.56 dB | sndr |
+| dr: Dynamic range (model) | ≥ 72 dB | 82.5519 | ss | 10.6 dB | sndr |
+| sfdr: SFDR at -6.02 dBFS (model) (stretch) | ≥ 80 dB | 79.6645 (missed) | ss | -0.335 dB | sndr |
+| decim_bench: Decimator bench mismatches against its model | ≤ 0 | 0 | tt | 0 | decim_tb |
+| decim_reset: Decimator outputs unknown after reset (Icarus) | ≤ 0 | 0 | tt | 0 | decim_tb |
 | decim_setup_slow: Decimator setup slack, slow corner, 5% derate | ≥ 0 ns | 19.076 | tt | 19.1 | decim_flow |
 | decim_hold_slow: Decimator hold slack, slow corner, 5% derate | ≥ 0 ns | 0.523 | tt | 0.523 | decim_flow |
 | decim_setup_fast: Decimator setup slack, fast corner, 5% derate | ≥ 0 ns | 19.609 | tt | 19.6 | decim_flow |
 | decim_hold_fast: Decimator hold slack, fast corner, 5% derate | ≥ 0 ns | 0.192 | tt | 0.192 | decim_flow |
-| decim_route: Decimator detailed-route violations | ≤ 0  | 0 | tt | 0 | decim_flow |
-| dac_timing: Sigma of the clock-to-DAC delay over the last 256 clocks (transistors) | ≤ 50 ps | 9.38 | ss vin_fs=0.5 | 40.6 (81%) | tran |
-| ota1_pair_tone: OTA1 input pair VDS at the peaks of a -6.02 dBFS tone (transistors) | ≥ 100 mV | 202.4139 | ff cmp_offset=-0.02 | 102 (102%) | tone |
-| ota2_pair_tone: OTA2 input pair VDS at the peaks of a -6.02 dBFS tone (transistors) | ≥ 100 mV | 216.1186 | ff cmp_offset=0.02 | 116 (116%) | tone |
+| decim_route: Decimator detailed-route violations | ≤ 0 | 0 | tt | 0 | decim_flow |
+| dac_timing: Sigma of the clock-to-DAC delay over the last 256 clocks (transistors) | ≤ 50 ps | 6.23 | ff vin_fs=0.5 | 43.8 (88%) | tran |
+| ota1_pair_tone: OTA1 input pair VDS at the peaks of a -6.02 dBFS tone (transistors) | ≥ 100 mV | 198.2745 | ff cmp_offset=0 | 98.3 (98%) | tone |
+| ota2_pair_tone: OTA2 input pair VDS at the peaks of a -6.02 dBFS tone (transistors) | ≥ 100 mV | 212.3109 | ff cmp_offset=0.02 | 112 (112%) | tone |
 | ota1_compression: OTA1 gain change from rest to the y1 peak of a -6.02 dBFS tone (transistors) | ≤ 1 dB | 0.819 | ff temp=70 vdd=1.32 | 0.181 dB | ota1_swing |
 | ota1_gain_mc: OTA1 open-loop DC gain with its loads, mismatch (transistors) | ≥ 30 dB | 34.4166 | tt sample 9 | 4.42 dB | ota1_ac |
 | ota2_tail_cm1_low: OTA2 tail VDS minus VDSAT with OTA1's output CM 34 mV low (transistors) | ≥ 0 mV | 63.62177 | ss temp=0 vdd=1.08 | 63.6 | cm_low |
 | ota2_gain: OTA2 open-loop DC gain with its loads (transistors) | ≥ 30 dB | 33.9033 | ss temp=70 vdd=1.32 | 3.9 dB | ota2_ac |
 | cm1_gain: OTA1 common-mode loop DC gain, \|T\| at 100 Hz (transistors) | ≥ 30  | 1330.117 | ff temp=70 vdd=1.08 | 1.3e+03 (4334%) | cm_loop |
 | cm2_gain: OTA2 common-mode loop DC gain, \|T\| at 100 Hz (transistors) | ≥ 30  | 811.5688 | ff temp=70 vdd=1.08 | 782 (2605%) | cm_loop |
-| ota1_well_startup: OTA1 deepest n-well drop after the supply ramp (transistors) | ≤ 350 mV | 270.7053 | ff temp=70 | 79.3 (23%) | startup |
-| ota2_well_startup: OTA2 deepest n-well drop after the supply ramp (transistors) | ≤ 350 mV | 212.0649 | ff temp=70 | 138 (39%) | startup |
-| ota1_well_overload: OTA1 deepest n-well drop, input at +/-1.25 FS (transistors) | ≤ 350 mV | 153.1709 | ff temp=0 | 197 (56%) | overload |
-| ota2_well_overload: OTA2 deepest n-well drop, input at +/-1.25 FS (transistors) | ≤ 350 mV | 183.671 | ss temp=70 | 166 (48%) | overload |
+| ota1_well_startup: OTA1 deepest n-well drop after the supply ramp (transistors) | ≤ 350 mV | 270.705 | ff temp=70 | 79.3 (23%) | startup |
+| ota2_well_startup: OTA2 deepest n-well drop after the supply ramp (transistors) | ≤ 350 mV | 212.0616 | ff temp=70 | 138 (39%) | startup |
+| ota1_well_overload: OTA1 deepest n-well drop, input at +/-1.25 FS (transistors) | ≤ 350 mV | 153.1229 | ff temp=0 | 197 (56%) | overload |
+| ota2_well_overload: OTA2 deepest n-well drop, input at +/-1.25 FS (transistors) | ≤ 350 mV | 183.6724 | ss temp=70 | 166 (48%) | overload |
 | ota1_well_limit: OTA1 n-well drop with its error amplifier at its limit (transistors) | ≤ 350 mV | 291.8247 | ss temp=70 vdd=1.32 | 58.2 (17%) | cm_loop |
 | ota2_well_limit: OTA2 n-well drop with its error amplifier at its limit (transistors) | ≤ 350 mV | 290.7852 | ss temp=70 vdd=1.32 | 59.2 (17%) | cm_loop |
 | ota1_cm_mc_hot: OTA1 output common mode from mid-supply, mismatch, 70 C (transistors) | ≤ 30 mV | 3.537801 | ss temp=70 sample 16 | 26.5 (88%) | cm_op |
 | ota2_cm_mc_hot: OTA2 output common mode from mid-supply, mismatch, 70 C (transistors) | ≤ 30 mV | 4.812144 | ff temp=70 sample 7 | 25.2 (84%) | cm_op |
-| model_pulse_response: Sampled pulse response against (1 - z^-1)^2, worst of the first six taps (model) | ≤ 5 % | 28.3239 (missed) | ss | -23.3 (-466%) | pulse |
+| model_pulse_response: Sampled pulse response against (1 - z^-1)^2, worst of the first six taps (model) | ≤ 5 % | 28.0708 (missed) | ss | -23.1 (-461%) | pulse |
 | ota1_gain: OTA1 open-loop DC gain with its resistive loads, extracted integ1 | ≥ 30 dB | 33.14 | ff temp=70 vdd=1.32 | 3.14 dB | integ1_ac |
 
 Power is the row with the least margin: 88.4 uW at tt against 95 uW (7%), up from 81.7 uW before OTA1's cross-pair sinks became six unit fingers and the core was extracted; it misses the 20% aim. The noise figure is an estimate from .noise of the integrator with the DAC static, because ngspice has no periodic noise analysis. The rows at the crossings of the ranges that the corners leave out (ss at 70 C, ff at 1.08 V, and the passives against the transistors) are in `doc/crossings.rst` (`make crossings`): every row is met there, and OTA1's gain keeps 2.64 dB at ff transistors with wcs passives, 70 C, 1.32 V.
@@ -140,7 +140,7 @@ Long runs on the model at ss, outside CI, recorded in `doc/records/` by the targ
 | `make linearity CORNER=ss` | density error at most 0.208 %FS from -0.8 to +0.8 FS, a gain error (the DAC drivers and the source), integral nonlinearity 0.0002 %FS |
 | `make twotone CORNER=ss` | tones at 18.01 and 18.95 kHz, -12 dBFS each: IM2 -94.6 dBc, IM3 -71.0 dBc |
 
-The pulse row is missed after three recorded attempts: 28.3% at ss, 12.0% at tt and 3.5% at ff as drawn. The zero resistor in series with C1 was sized near 1/gm of OTA1 at ff, and at the other corners it leaves a proportional term in y1 that bends the first taps. A zero resistor centred on tt meets the row there but costs 4.7 dB of model SNDR at ff, and a sum ratio that meets it at tt misses it further at ff. The ideal loop with nothing but the corner's RC product (+20% at ss, -18% at ff) already gives 8.8% at ss and ff, so the row can hold at those corners only with an RC trim, which the design does not have (model figures, `doc/failures/pulse-response-zero.rst`).
+The pulse row is missed after three recorded attempts: 28.1% at ss, 11.8% at tt and 3.5% at ff as drawn (CI run of 9ffb856). The zero resistor in series with C1 was sized near 1/gm of OTA1 at ff, and at the other corners it leaves a proportional term in y1 that bends the first taps. A zero resistor centred on tt meets the row there but costs 4.7 dB of model SNDR at ff, and a sum ratio that meets it at tt misses it further at ff. The ideal loop with nothing but the corner's RC product (+20% at ss, -18% at ff) already gives 8.8% at ss and ff, so the row can hold at those corners only with an RC trim, which the design does not have (model figures, `doc/failures/pulse-response-zero.rst`).
 
 ### Decimator
 
@@ -152,9 +152,9 @@ The comparator and DAC benches have no rows of the specification. `signoff sim s
 
 | Corner | Clock to q at 1 mV | Kickback left at T/4 | Comparator and drivers | DAC driver on-resistance |
 |---|---|---|---|---|
-| tt | 8.45 ns | 0.04 mV | 0.75 uA | 492 ohm |
-| ss | 10.11 ns | 0.13 mV | 0.61 uA | 649 ohm |
-| ff | 8.02 ns | 0.13 mV | 0.99 uA | 427 ohm |
+| tt | 9.04 ns | 0.04 mV | 0.78 uA | 492 ohm |
+| ss | 10.97 ns | 0.13 mV | 0.64 uA | 649 ohm |
+| ff | 8.46 ns | 0.13 mV | 1.01 uA | 427 ohm |
 
 The SR latch changes a fixed delay after the clock, once the StrongARM has resolved, so clock to q hardly depends on the overdrive. The comparator's offset over 100 fixed-seed samples at tt (`signoff sim signoff/dialoop.toml comparator --corner tt --samples 100`, run before the gating NOR's pMOS were reordered, which leaves the StrongARM and its loads as they were) has a sigma of 6.23 mV (-16 to +21 mV), against the plan's 8 mV. `resistor_noise` checks that one rhigh and one rppd unit make exactly their 4kTR thermal noise in .noise (ratio 1.000 at tt and ff).
 
