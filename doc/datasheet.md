@@ -36,29 +36,29 @@ The decimator (`rtl/decimator.sv`) is clocked by the inverted modulator clock, s
 
 ## Results
 
-Written from commit f221b39. Each figure is the worst over the corners and conditions of its row. The source column says where a figure comes from: the model, the transistors with ota1, cmfb1 and integ1_rc extracted from their layouts and the other blocks as schematics (extracted core), the whole drawn integ1 extracted (extracted), the decimator's RTL, or its routed layout. Noise is an estimate from .noise. The margin is in dB for gains, degrees for phase and percent of the limit otherwise.
+Written from commit f8a83ae. Each figure is the worst over the corners and conditions of its row. The source column says where a figure comes from: the model, the transistors with ota1, cmfb1 and integ1_rc extracted from their layouts and the other blocks as schematics (extracted core), the whole drawn integ1 extracted (extracted), the decimator's RTL, or its routed layout. Noise is an estimate from .noise. The margin is in dB for gains, degrees for phase and percent of the limit otherwise.
 
-Modulator: `signoff run signoff/dialoop.toml`, 2026-12-23 20:34 UTC, verdict OPEN; its 28 committed input files are those of this commit (3 built files not compared).
+Modulator: `signoff run signoff/dialoop.toml`, 2026-12-23 21:47 UTC, verdict OPEN; its 28 committed input files are those of this commit (3 built files not compared).
 
 | Row | What | Limit | Worst | Where | Margin | Source |
 |---|---|---|---|---|---|---|
 | function_tt | Ones-density error, typical corner (transistors) | ≤ 2 %FS | 0.1332 | tt vin_fs=0.5 | 1.87 (93%) | extracted core |
 | density_error | Ones-density error, untrimmed, DC input at +/- half scale (transistors) | ≤ 2 %FS | 0.2301 | ss vin_fs=0.5 | 1.77 (88%) | extracted core |
-| power | Analog power at 1.2 V, bias current included (transistors) | ≤ 95 uW | 88.4187 | tt vin_fs=-0.5 | 6.58 (7%) | extracted core |
-| ota1_cm | OTA1 output common mode from mid-supply (transistors) | ≤ 30 mV | 0.0470233 | ss vin_fs=-0.5 | 30 (100%) | extracted core |
-| ota2_cm | OTA2 output common mode from mid-supply (transistors) | ≤ 30 mV | 0.234681 | ss vin_fs=0.5 | 29.8 (99%) | extracted core |
+| power | Analog power at 1.2 V, bias current included (transistors) | ≤ 95 uW | 88.4525 | tt vin_fs=-0.5 | 6.55 (7%) | extracted core |
+| ota1_cm | OTA1 output common mode from mid-supply (transistors) | ≤ 30 mV | 0.0470053 | ss vin_fs=-0.5 | 30 (100%) | extracted core |
+| ota2_cm | OTA2 output common mode from mid-supply (transistors) | ≤ 30 mV | 0.234682 | ss vin_fs=0.5 | 29.8 (99%) | extracted core |
 | ota1_well | OTA1 load n-well below VDD (transistors) | ≤ 350 mV | 101.905 | ff vin_fs=0.5 | 248 (71%) | extracted core |
 | ota2_well | OTA2 load n-well below VDD (transistors) | ≤ 350 mV | 176.509 | ss vin_fs=-0.5 | 173 (50%) | extracted core |
-| ota1_tail | OTA1 tail VDS minus VDSAT (transistors) | ≥ 0 mV | 97.4344 | ss vin_fs=-0.5 | 97.4 | extracted core |
-| ota2_tail | OTA2 tail VDS minus VDSAT (transistors) | ≥ 0 mV | 34.6605 | ss vin_fs=0.5 | 34.7 | extracted core |
-| ota1_cm_mc | OTA1 output common mode from mid-supply, mismatch (transistors) | ≤ 30 mV | 3.64724 | tt sample 17 | 26.4 (88%) | extracted core |
-| ota2_cm_mc | OTA2 output common mode from mid-supply, mismatch (transistors) | ≤ 30 mV | 3.59464 | tt sample 4 | 26.4 (88%) | extracted core |
-| ota1_well_mc | OTA1 load n-well below VDD, mismatch (transistors) | ≤ 350 mV | 126.964 | tt sample 7 | 223 (64%) | extracted core |
-| ota2_well_mc | OTA2 load n-well below VDD, mismatch (transistors) | ≤ 350 mV | 174.805 | tt sample 12 | 175 (50%) | extracted core |
-| ota1_tail_mc | OTA1 tail VDS minus VDSAT, mismatch (transistors) | ≥ 0 mV | 177.8993 | tt sample 20 | 178 | extracted core |
-| ota2_tail_mc | OTA2 tail VDS minus VDSAT, mismatch (transistors) | ≥ 0 mV | 158.0827 | tt sample 2 | 158 | extracted core |
-| ota1_startup | OTA1 common mode within 30 mV after the supply ramp (transistors) | ≤ 10 us | 1.171185 | ss temp=0 | 8.83 (88%) | extracted core |
-| ota2_startup | OTA2 common mode within 30 mV after the supply ramp (transistors) | ≤ 10 us | 3.150315 | ss temp=0 | 6.85 (68%) | extracted core |
+| ota1_tail | OTA1 tail VDS minus VDSAT (transistors) | ≥ 0 mV | 97.41316 | ss vin_fs=-0.5 | 97.4 | extracted core |
+| ota2_tail | OTA2 tail VDS minus VDSAT (transistors) | ≥ 0 mV | 34.60621 | ss vin_fs=0.5 | 34.6 | extracted core |
+| ota1_cm_mc | OTA1 output common mode from mid-supply, mismatch (transistors) | ≤ 30 mV | 3.64731 | tt sample 17 | 26.4 (88%) | extracted core |
+| ota2_cm_mc | OTA2 output common mode from mid-supply, mismatch (transistors) | ≤ 30 mV | 3.59689 | tt sample 4 | 26.4 (88%) | extracted core |
+| ota1_well_mc | OTA1 load n-well below VDD, mismatch (transistors) | ≤ 350 mV | 126.966 | tt sample 7 | 223 (64%) | extracted core |
+| ota2_well_mc | OTA2 load n-well below VDD, mismatch (transistors) | ≤ 350 mV | 174.804 | tt sample 12 | 175 (50%) | extracted core |
+| ota1_tail_mc | OTA1 tail VDS minus VDSAT, mismatch (transistors) | ≥ 0 mV | 177.8791 | tt sample 20 | 178 | extracted core |
+| ota2_tail_mc | OTA2 tail VDS minus VDSAT, mismatch (transistors) | ≥ 0 mV | 158.0764 | tt sample 2 | 158 | extracted core |
+| ota1_startup | OTA1 common mode within 30 mV after the supply ramp (transistors) | ≤ 10 us | 1.170698 | ss temp=0 | 8.83 (88%) | extracted core |
+| ota2_startup | OTA2 common mode within 30 mV after the supply ramp (transistors) | ≤ 10 us | 3.151762 | ss temp=0 | 6.85 (68%) | extracted core |
 | cm1_pm | OTA1 common-mode loop phase margin (transistors) | ≥ 45 deg | 57.4909 | ff temp=0 vdd=1.32 | 12.5 deg | extracted core |
 | cm2_pm | OTA2 common-mode loop phase margin (transistors) | ≥ 45 deg | 77.1027 | ss temp=0 vdd=1.32 | 32.1 deg | extracted core |
 | ota1_gain | OTA1 open-loop DC gain with its resistive loads | ≥ 30 dB | 33.1989 | ff temp=70 vdd=1.32 | 3.2 dB | extracted core |
@@ -66,10 +66,10 @@ Modulator: `signoff run signoff/dialoop.toml`, 2026-12-23 20:34 UTC, verdict OPE
 | ota1_pm | OTA1 phase margin in its feedback network | ≥ 55 deg | 68.9498 | ss temp=0 vdd=1.32 | 13.9 deg | extracted core |
 | ota2_pm | OTA2 phase margin in its feedback network | ≥ 45 deg | 86.3732 | ff temp=0 vdd=1.32 | 41.4 deg | extracted core |
 | noise | Input-referred noise, 20 Hz to 20 kHz, estimated from .noise | ≤ 25 uVrms | 21.86276 | ss temp=70 vdd=1.08 | 3.14 (13%) | extracted core |
-| model_agree | Ones-density, model against transistors | ≤ 1 %FS | 0.3634 | ss vin_fs=0.5 | 0.637 (64%) | model and extracted core |
-| sndr | SNDR at -6.02 dBFS, 64k-point FFT (model) | ≥ 66 dB | 68.4103 | ss | 2.41 dB | model |
-| dr | Dynamic range (model) | ≥ 72 dB | 85.6419 | ss | 13.6 dB | model |
-| sfdr | SFDR at -6.02 dBFS (model) (stretch) | ≥ 80 dB | 80.7205 | ss | 0.721 dB | model |
+| model_agree | Ones-density, model against transistors | ≤ 1 %FS | 0.3756 | ss vin_fs=0.5 | 0.624 (62%) | model and extracted core |
+| sndr | SNDR at -6.02 dBFS, 64k-point FFT (model) | ≥ 66 dB | 68.5631 | ss | 2.56 dB | model |
+| dr | Dynamic range (model) | ≥ 72 dB | 82.5519 | ss | 10.6 dB | model |
+| sfdr | SFDR at -6.02 dBFS (model) (stretch) | ≥ 80 dB | 79.6645 | ss | -0.335 dB | model |
 | decim_bench | Decimator bench mismatches against its model | ≤ 0  | 0 | tt | 0 | RTL |
 | decim_reset | Decimator outputs unknown after reset (Icarus) | ≤ 0  | 0 | tt | 0 | RTL |
 | decim_setup_slow | Decimator setup slack, slow corner, 5% derate | ≥ 0 ns | 19.076 | tt | 19.1 | routed layout |
@@ -77,26 +77,26 @@ Modulator: `signoff run signoff/dialoop.toml`, 2026-12-23 20:34 UTC, verdict OPE
 | decim_setup_fast | Decimator setup slack, fast corner, 5% derate | ≥ 0 ns | 19.609 | tt | 19.6 | routed layout |
 | decim_hold_fast | Decimator hold slack, fast corner, 5% derate | ≥ 0 ns | 0.192 | tt | 0.192 | routed layout |
 | decim_route | Decimator detailed-route violations | ≤ 0  | 0 | tt | 0 | routed layout |
-| dac_timing | Sigma of the clock-to-DAC delay over the last 256 clocks (transistors) | ≤ 50 ps | 9.38 | ss vin_fs=0.5 | 40.6 (81%) | extracted core |
-| ota1_pair_tone | OTA1 input pair VDS at the peaks of a -6.02 dBFS tone (transistors) | ≥ 100 mV | 202.4139 | ff cmp_offset=-0.02 | 102 (102%) | extracted core |
-| ota2_pair_tone | OTA2 input pair VDS at the peaks of a -6.02 dBFS tone (transistors) | ≥ 100 mV | 216.1186 | ff cmp_offset=0.02 | 116 (116%) | extracted core |
+| dac_timing | Sigma of the clock-to-DAC delay over the last 256 clocks (transistors) | ≤ 50 ps | 6.23 | ff vin_fs=0.5 | 43.8 (88%) | extracted core |
+| ota1_pair_tone | OTA1 input pair VDS at the peaks of a -6.02 dBFS tone (transistors) | ≥ 100 mV | 198.2745 | ff cmp_offset=0 | 98.3 (98%) | extracted core |
+| ota2_pair_tone | OTA2 input pair VDS at the peaks of a -6.02 dBFS tone (transistors) | ≥ 100 mV | 212.3109 | ff cmp_offset=0.02 | 112 (112%) | extracted core |
 | ota1_compression | OTA1 gain change from rest to the y1 peak of a -6.02 dBFS tone (transistors) | ≤ 1 dB | 0.819 | ff temp=70 vdd=1.32 | 0.181 dB | extracted core |
 | ota1_gain_mc | OTA1 open-loop DC gain with its loads, mismatch (transistors) | ≥ 30 dB | 34.4166 | tt sample 9 | 4.42 dB | extracted core |
 | ota2_tail_cm1_low | OTA2 tail VDS minus VDSAT with OTA1's output CM 34 mV low (transistors) | ≥ 0 mV | 63.62177 | ss temp=0 vdd=1.08 | 63.6 | extracted core |
 | ota2_gain | OTA2 open-loop DC gain with its loads (transistors) | ≥ 30 dB | 33.9033 | ss temp=70 vdd=1.32 | 3.9 dB | extracted core |
 | cm1_gain | OTA1 common-mode loop DC gain, \|T\| at 100 Hz (transistors) | ≥ 30  | 1330.117 | ff temp=70 vdd=1.08 | 1.3e+03 (4334%) | extracted core |
 | cm2_gain | OTA2 common-mode loop DC gain, \|T\| at 100 Hz (transistors) | ≥ 30  | 811.5688 | ff temp=70 vdd=1.08 | 782 (2605%) | extracted core |
-| ota1_well_startup | OTA1 deepest n-well drop after the supply ramp (transistors) | ≤ 350 mV | 270.7053 | ff temp=70 | 79.3 (23%) | extracted core |
-| ota2_well_startup | OTA2 deepest n-well drop after the supply ramp (transistors) | ≤ 350 mV | 212.0649 | ff temp=70 | 138 (39%) | extracted core |
-| ota1_well_overload | OTA1 deepest n-well drop, input at +/-1.25 FS (transistors) | ≤ 350 mV | 153.1709 | ff temp=0 | 197 (56%) | extracted core |
-| ota2_well_overload | OTA2 deepest n-well drop, input at +/-1.25 FS (transistors) | ≤ 350 mV | 183.671 | ss temp=70 | 166 (48%) | extracted core |
+| ota1_well_startup | OTA1 deepest n-well drop after the supply ramp (transistors) | ≤ 350 mV | 270.705 | ff temp=70 | 79.3 (23%) | extracted core |
+| ota2_well_startup | OTA2 deepest n-well drop after the supply ramp (transistors) | ≤ 350 mV | 212.0616 | ff temp=70 | 138 (39%) | extracted core |
+| ota1_well_overload | OTA1 deepest n-well drop, input at +/-1.25 FS (transistors) | ≤ 350 mV | 153.1229 | ff temp=0 | 197 (56%) | extracted core |
+| ota2_well_overload | OTA2 deepest n-well drop, input at +/-1.25 FS (transistors) | ≤ 350 mV | 183.6724 | ss temp=70 | 166 (48%) | extracted core |
 | ota1_well_limit | OTA1 n-well drop with its error amplifier at its limit (transistors) | ≤ 350 mV | 291.8247 | ss temp=70 vdd=1.32 | 58.2 (17%) | extracted core |
 | ota2_well_limit | OTA2 n-well drop with its error amplifier at its limit (transistors) | ≤ 350 mV | 290.7852 | ss temp=70 vdd=1.32 | 59.2 (17%) | extracted core |
 | ota1_cm_mc_hot | OTA1 output common mode from mid-supply, mismatch, 70 C (transistors) | ≤ 30 mV | 3.537801 | ss temp=70 sample 16 | 26.5 (88%) | extracted core |
 | ota2_cm_mc_hot | OTA2 output common mode from mid-supply, mismatch, 70 C (transistors) | ≤ 30 mV | 4.812144 | ff temp=70 sample 7 | 25.2 (84%) | extracted core |
-| model_pulse_response | Sampled pulse response against (1 - z^-1)^2, worst of the first six taps (model) | ≤ 5 % | 28.3239 | ss | -23.3 (-466%) | model |
+| model_pulse_response | Sampled pulse response against (1 - z^-1)^2, worst of the first six taps (model) | ≤ 5 % | 28.0708 | ss | -23.1 (-461%) | model |
 
-Drawn core: `signoff run signoff/core.toml`, 2026-12-23 20:34 UTC, verdict PASS; its 7 committed input files are those of this commit (1 built file not compared).
+Drawn core: `signoff run signoff/core.toml`, 2026-12-23 21:47 UTC, verdict PASS; its 7 committed input files are those of this commit (1 built file not compared).
 
 | Row | What | Limit | Worst | Where | Margin | Source |
 |---|---|---|---|---|---|---|
