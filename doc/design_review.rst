@@ -221,7 +221,8 @@ stands in ``signoff/pending``.
        SNDR and -74.8 dBc HD3 at ss against 68.4 dB for the ideal loop's
        record, before ota1 and cmfb1 were drawn; 75.3 dB and -77.5 dBc on
        the final design with the core extracted), and row ota1_compression.
-       tt and ff have no result yet (``signoff/pending``).
+       tt gives 70.2 dB and ff 69.4 dB (HD3 -73.3 dBc, the ff record on
+       the comparator with its wire loads), ``doc/records/``.
    * - 20
      - The CM loops' DC gain was 2 to 15, so the CM error was set by open-loop
        balance and would pass 30 mV in some mismatch samples at the hot

@@ -317,9 +317,14 @@ minutes on one thread (figures in ``doc/records/spectrum_tt.txt``):
 
 Both harmonics sit within 1 dB of the floor's, so at tt the record does not
 resolve a distortion of the design's own below about -78 dBc. ``make
-spectrum CORNER=ff`` stopped with "timestep too small" at 1.285 ms, clock
-3290 of 4160 (``doc/failures/hold-release-timestep.rst``), has no result and
-stands in ``signoff/pending``. Its floor, from the same run, is 69.84 dB.
+spectrum CORNER=ff`` first stopped with "timestep too small" at 1.285 ms,
+clock 3290 of 4160 (``doc/failures/hold-release-timestep.rst``). On commit
+9ffb856, with the comparator's local nets carrying wire loads, it ran
+through: 69.39 dB SNDR, 73.83 dB SNR, HD2 -75.8 and HD3 -73.3 dBc against
+the floor's 69.84 dB, -79.6 and -77.1 dBc (``doc/records/spectrum_ff.txt``,
+transistors with the core extracted). The harmonics stand about 4 dB above
+the floor's, so at ff the record does show a distortion of the design's
+own near -73 dBc, while SNDR stays within the scatter of one record.
 
 Clock input
 -----------

@@ -54,3 +54,10 @@ on hold3 alone also ran through, so this case turns on small changes, and
 only a long run shows whether the stop has gone. The clock-to-q delay rose
 from 8.45 to 9.04 ns at tt, 10.11 to 10.97 ns at ss and 8.02 to 8.46 ns at
 ff, inside the loop's delay budget of 0.1 T.
+
+``make spectrum CORNER=ff`` on commit 9ffb856 then ran all 4160 clocks
+(130 minutes on one thread, beside a CI run) and gave 69.39 dB SNDR
+(``doc/records/spectrum_ff.txt``). That is one long run past the earlier
+stop, not a proof that the stall has gone, so the pending row stays until
+``make crossings`` and further long runs have been through with the wire
+loads.

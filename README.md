@@ -108,16 +108,16 @@ integ1 (OTA1, its CM loop, Rin, Rdac, the pull-downs, the zero resistors and C1)
 
 ### Transistor spectrum
 
-`make spectrum` runs the whole modulator on transistors with a -6.02 dBFS tone over 64 + 4096 clocks, beside an ideal loop of the same values at the same settings (the floor), outside CI. `doc/spectrum.rst` has the method and the runs, and `doc/records/` the figures. Both records are at tone phase 0, with ota1, cmfb1 and integ1_rc extracted:
+`make spectrum` runs the whole modulator on transistors with a -6.02 dBFS tone over 64 + 4096 clocks, beside an ideal loop of the same values at the same settings (the floor), outside CI. `doc/spectrum.rst` has the method and the runs, and `doc/records/` the figures. The three records are at tone phase 0, with ota1, cmfb1 and integ1_rc extracted:
 
-| Figure | tt, transistors | tt, floor | ss, transistors | ss, floor |
-|---|---|---|---|---|
-| SNDR | 70.22 dB | 68.49 dB | 75.33 dB | 68.36 dB |
-| SNR | 71.93 dB | 69.39 dB | 79.79 dB | 69.25 dB |
-| HD2 / HD3 | -79.6 / -77.0 dBc | -79.9 / -77.9 dBc | -89.1 / -77.5 dBc | -79.5 / -78.0 dBc |
-| SFDR | 72.38 dB | 70.10 dB | 77.54 dB | 69.76 dB |
+| Figure | tt, transistors | tt, floor | ss, transistors | ss, floor | ff, transistors | ff, floor |
+|---|---|---|---|---|---|---|
+| SNDR | 70.22 dB | 68.49 dB | 75.33 dB | 68.36 dB | 69.39 dB | 69.84 dB |
+| SNR | 71.93 dB | 69.39 dB | 79.79 dB | 69.25 dB | 73.83 dB | 71.34 dB |
+| HD2 / HD3 | -79.6 / -77.0 dBc | -79.9 / -77.9 dBc | -89.1 / -77.5 dBc | -79.5 / -78.0 dBc | -75.8 / -73.3 dBc | -79.6 / -77.1 dBc |
+| SFDR | 72.38 dB | 70.10 dB | 77.54 dB | 69.76 dB | 73.27 dB | 72.77 dB |
 
-The tt record is `make spectrum CORNER=tt` (113 minutes on one thread). The ss record is the command of `make spectrum CORNER=ss` with its post script run by hand after the bench's time-out of the time. A single record of 4096 clocks scatters by about 1.8 dB (the ideal discrete-time loop gives 64.9 to 75.6 dB over 64 tone phases, 69.5 dB as a power mean), and both harmonics lie within 1 dB of the floor's, so these records do not resolve a distortion of the design's own below about -78 dBc. At ff the run stopped with "timestep too small" as the comparator's hold fell, so ff has no result (`signoff/pending`).
+The tt record is `make spectrum CORNER=tt` (113 minutes on one thread). The ss record is the command of `make spectrum CORNER=ss` with its post script run by hand after the bench's time-out of the time. A single record of 4096 clocks scatters by about 1.8 dB (the ideal discrete-time loop gives 64.9 to 75.6 dB over 64 tone phases, 69.5 dB as a power mean), and both harmonics lie within 1 dB of the floor's, so these records do not resolve a distortion of the design's own below about -78 dBc. The ff record is `make spectrum CORNER=ff` on commit 9ffb856, after the comparator's local nets gained wire loads (130 minutes on one thread beside a CI run); before that the ff run stopped with "timestep too small" as the comparator's hold fell (`signoff/pending`). The tt and ss records predate those wire loads. At ff, HD2 and HD3 stand 3.8 and 3.9 dB above the floor's, a first sign of the design's own distortion there, while SNDR is 0.45 dB under the floor's, within the scatter of one record.
 
 ### The model
 
