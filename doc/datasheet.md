@@ -36,7 +36,7 @@ The decimator (`rtl/decimator.sv`) is clocked by the inverted modulator clock, s
 
 ## Results
 
-Written from commit f8a83ae. Each figure is the worst over the corners and conditions of its row. The source column says where a figure comes from: the model, the transistors with ota1, cmfb1 and integ1_rc extracted from their layouts and the other blocks as schematics (extracted core), the whole drawn integ1 extracted (extracted), the decimator's RTL, or its routed layout. Noise is an estimate from .noise. The margin is in dB for gains, degrees for phase and percent of the limit otherwise.
+Written from commit 38c4d40. Each figure is the worst over the corners and conditions of its row. The source column says where a figure comes from: the model, the transistors with ota1, cmfb1 and integ1_rc extracted from their layouts and the other blocks as schematics (extracted core), the whole drawn integ1 extracted (extracted), the decimator's RTL, or its routed layout. Noise is an estimate from .noise. The margin is in dB for gains, degrees for phase and percent of the limit otherwise.
 
 Modulator: `signoff run signoff/dialoop.toml`, 2026-12-23 21:47 UTC, verdict OPEN; its 28 committed input files are those of this commit (3 built files not compared).
 
@@ -144,6 +144,21 @@ Recorded: at commit d8dcd1b, 2026-12-23 15:39 UTC.
 | hd2_dbc | -97.3949 |
 | hd3_dbc | -79.2734 |
 | dr_db | 80.7717 |
+
+### spectrum_ff
+
+Command: `make spectrum CORNER=ff`. Source: extracted core.
+Recorded: at commit fc9c98e, 2026-12-23 23:15 UTC.
+
+| Figure | Value |
+|---|---|
+| sndr_db | 69.39 |
+| snr_db | 73.83 |
+| hd2_dbc | -75.76 |
+| hd3_dbc | -73.27 |
+| sfdr_db | 73.27 |
+| signal_dbfs | -6.01 |
+| density | 0.500000 |
 
 ### spectrum_ss
 
