@@ -25,9 +25,9 @@ proc run_line {config report path} {
     # compared, only the committed ones.
     set tracked [split [git ls-files] \n]
     set inputs [dict filter [dict get $report inputs] script {name hash} {expr {$name in $tracked}}]
-    set built [expr {[dict size [dict get $report inputs]] - [dict size $inputs]}]
+    set count [expr {[dict size [dict get $report inputs]] - [dict size $inputs]}]
+    set built [expr {$count == 1 ? "1 built file" : "$count built files"}]
     set changed [datasheet::changed_inputs $inputs $::root]
-    set built [expr {$built == 1 ? "1 built file" : "$built built files"}]
     if {![dict size $inputs]} {
         set same "the report names no committed input file"
     } elseif {![llength $changed]} {
